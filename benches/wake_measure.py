@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""Wake-up measurement of the wake bench (post script).
+
+The deck writes WAKE_DATA (default wake.dat in $SIGNOFF_DIR) with three columns: time,
+the output voltage across the 50 ohm load, and the PD pin voltage. A 500 MHz tone runs all
+the while. This script fits every 2 ns tone cycle with offset, slope, sine and cosine
+
+    v(t) = a + b*(t - tc) + c*sin(w*t) + d*cos(w*t),   amplitude A = sqrt(c^2 + d^2)
+
+so that a sloping baseline (the choke's drain-line recovery) does not read as tone, and
+judges:
+
+    reference  A_ref = mean A over the last 100 ns before PD rises
+               (PD high from t = 0: over the last 100 ns of the run, and the 100 ns ending
+               300 ns earlier must agree with it within 1 %)
+    PD phase   every cycle of the last 200 ns before PD falls is under 10 % of A_ref
+    tail       the mean A of the last 100 ns agrees with A_ref within 1 %
+    settle_ns  from PD falling to the end of the last cycle whose A lies outside 5 % of A_ref
+
+It prints `settle_ns = N` only when every one of these holds; otherwise it says why on
+stderr and exits 1, so that no number is printed from a measure that did not trigger.
+"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+F_TONE = 500e6          # the bench's tone, Hz
+T_CYCLE = 1.0 / F_TONE  # one fitted window
+REF_WINDOW = 100e-9     # the reference and tail windows
+PD_WINDOW = 200e-9      # the PD-phase window before PD falls
+SETTLE_TOL = 0.05       # the specification's 5 %
+PD_TOL = 0.10           # PD-phase amplitude bound
+TAIL_TOL = 0.01         # end of run against the reference
+
+
+class MeasureError(Exception):
+    """A measure that did not trigger or a waveform that can't be judged."""
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}: the simulation did not write it")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as err:
+        raise MeasureError(f"unparsed line in {path}: {err}") from err
+    if data.ndim != 2 or data.shape[1] < 3 or data.shape[0] < 100:
+        raise MeasureError(f"{path} has {data.shape} values, expected time, output, PD columns")
+    # ngspice's wrdata repeats the time column before each vector: keep time, out, pd.
+    if data.shape[1] >= 4:
+        data = data[:, [0, 1, 3]]
+    t, v, pd = data[:, 0], data[:, 1], data[:, 2]
+    if np.any(np.diff(t) <= 0):
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        t, v, pd = t[keep], v[keep], pd[keep]
+    return t, v, pd
+
+
+def edges(t, pd):
+    """Times at which PD crosses half its swing, rising and falling."""
+    lo, hi = np.min(pd), np.max(pd)
+    if hi - lo < 0.5:
+        raise MeasureError(f"PD swings only {hi - lo:.3f} V: no PD edge to measure from")
+    mid = 0.5 * (lo + hi)
+    above = pd > mid
+    flips = np.nonzero(above[1:] != above[:-1])[0]
+    rises, falls = [], []
+    for i in flips:
+        tc = t[i] + (mid - pd[i]) * (t[i + 1] - t[i]) / (pd[i + 1] - pd[i])
+        (rises if above[i + 1] else falls).append(tc)
+    return bool(above[0]), rises, falls
+
+
+def cycle_amplitudes(t, v, t0, t1):
+    """Least-squares tone amplitude of each whole 2 ns cycle from t0 to t1."""
+    w = 2 * np.pi * F_TONE
+    starts = np.arange(t0, t1 - T_CYCLE * 0.999, T_CYCLE)
+    amps = np.empty(len(starts))
+    for k, ts in enumerate(starts):
+        sel = (t >= ts) & (t < ts + T_CYCLE)
+        if np.count_nonzero(sel) < 8:
+            raise MeasureError(f"only {np.count_nonzero(sel)} samples in the cycle at "
+                               f"{ts * 1e9:.1f} ns: the waveform is too coarse")
+        tt = t[sel]
+        tc = ts + 0.5 * T_CYCLE
+        basis = np.column_stack((np.ones_like(tt), tt - tc, np.sin(w * tt), np.cos(w * tt)))
+        coef, *_ = np.linalg.lstsq(basis, v[sel], rcond=None)
+        amps[k] = np.hypot(coef[2], coef[3])
+    return starts, amps
+
+
+def mean_amp(t, v, t0, t1):
+    _, amps = cycle_amplitudes(t, v, t0, t1)
+    if len(amps) == 0:
+        raise MeasureError(f"no whole cycle between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    return float(np.mean(amps))
+
+
+def measure(t, v, pd):
+    starts_high, rises, falls = edges(t, pd)
+    t_end = t[-1]
+    if starts_high:
+        if not falls:
+            raise MeasureError("PD never falls: the wake-up was not measured")
+        t_fall = falls[0]
+        a_ref = mean_amp(t, v, t_end - REF_WINDOW, t_end)
+        a_early = mean_amp(t, v, t_end - 3 * REF_WINDOW, t_end - 2 * REF_WINDOW)
+        if abs(a_early / a_ref - 1) > TAIL_TOL:
+            raise MeasureError(f"no settled reference: the output amplitude still moves "
+                               f"{100 * (a_early / a_ref - 1):.2f} % over the last 300 ns")
+        t_pd_start = 0.0
+    else:
+        if not rises:
+            raise MeasureError("PD never rises: no power-down phase to wake from")
+        t_rise = rises[0]
+        later = [f for f in falls if f > t_rise]
+        if not later:
+            raise MeasureError("PD never falls after it rose: the wake-up was not measured")
+        t_fall = later[0]
+        if t_rise - REF_WINDOW < t[0]:
+            raise MeasureError("less than 100 ns of the on state before PD rises")
+        a_ref = mean_amp(t, v, t_rise - REF_WINDOW, t_rise)
+        t_pd_start = t_rise
+    if not a_ref > 0:
+        raise MeasureError("the reference amplitude is zero: no tone at the output")
+    if t_end - t_fall < 2 * REF_WINDOW:
+        raise MeasureError("the run ends less than 200 ns after PD falls")
+
+    pd_from = max(t_pd_start, t_fall - PD_WINDOW)
+    _, pd_amps = cycle_amplitudes(t, v, pd_from, t_fall)
+    if len(pd_amps) == 0:
+        raise MeasureError("no whole cycle in the power-down phase")
+    if np.max(pd_amps) >= PD_TOL * a_ref:
+        raise MeasureError(f"PD does not turn the amplifier off: the tone is "
+                           f"{100 * np.max(pd_amps) / a_ref:.1f} % of its on amplitude "
+                           f"before PD falls (bound {100 * PD_TOL:.0f} %)")
+
+    a_tail = mean_amp(t, v, t_end - REF_WINDOW, t_end)
+    if abs(a_tail / a_ref - 1) > TAIL_TOL:
+        raise MeasureError(f"the end of the run is {100 * (a_tail / a_ref - 1):+.2f} % off the "
+                           f"reference (bound {100 * TAIL_TOL:.0f} %): not settled")
+
+    starts, amps = cycle_amplitudes(t, v, t_fall, t_end)
+    outside = np.nonzero(np.abs(amps / a_ref - 1) > SETTLE_TOL)[0]
+    if len(outside) == 0:
+        settle = 0.0
+    else:
+        settle = starts[outside[-1]] + T_CYCLE - t_fall
+    return {"settle_ns": settle * 1e9, "ref_amp_mv": a_ref * 1e3,
+            "pd_amp_pct": 100 * float(np.max(pd_amps)) / a_ref}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("data", nargs="?", help="waveform file (default $SIGNOFF_DIR/wake.dat)")
+    ap.add_argument("--prefix", default="", help="prefix for the printed figure names")
+    args = ap.parse_args(argv)
+    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
+    try:
+        result = measure(*load(path))
+    except MeasureError as err:
+        print(f"wake_measure: {err}", file=sys.stderr)
+        return 1
+    print(f"{args.prefix}settle_ns = {result['settle_ns']:.2f}")
+    print(f"# reference amplitude {result['ref_amp_mv']:.3f} mV, "
+          f"power-down amplitude {result['pd_amp_pct']:.2f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
