@@ -1,0 +1,98 @@
+Listral noise: noise figure at 1 GHz from .noise, 50 ohm source at 290 K
+* F is defined for a 290 K source.  The source resistor R1 is therefore set to
+* 290 K (dtemp = 16.85 C - circuit temperature, set by alter once the circuit
+* temperature is read back; ngspice-45 applies an instance temp= with a 27 C offset,
+* dtemp is right), while the amplifier runs at the corner temperature.
+* V1 is the EMF in series with R1, so .noise's input-referred spectrum is
+* onoise / |V(p2)/V1|, and the source resistor's own output noise is
+* sqrt(4 k 290 50) |V(p2)/V1|:  F = inoise^2 / (4 k 290 50).
+* The 50 ohm load is noiseless (noisy=0): its noise is that of the next stage,
+* no part of the amplifier's noise figure.
+* Checks run in the same deck, before any figure is printed:
+*  - res_high_po makes thermal noise: an isolated da_term, fed by a noiseless
+*    transconductor, against 4 k T R at the corner temperature (R read from .ac);
+*    at tt this gave 1.004 nV/rtHz for 50.9 ohm, 4kTR within 0.1 %.
+*  - the dtemp on R1 works: a replica Rchk with the same alter against 4 k 290 50.
+* Sparse solver: KLU breaks .noise.
+.include cells/listral.spice
+.include benches/lib/passives.spice
+.options sparse
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vfc fc 0 0
+* port 1: EMF V1 behind the 50 ohm source resistor (set to 290 K below)
+V1 s1 0 dc 0 ac 1
+R1 s1 p1 50
+XCin p1 rfin cac
+* port 2: AC coupling into the noiseless 50 ohm load
+XCout rfout p2 cac
+R2 p2 0 50 noisy=0
+XLch vdd rfout choke
+XDg vgt 0 decap
+XDd vdt 0 decap
+Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+
+* isolated checks, driven by Vchk through noiseless transconductors
+Vchk cin 0 dc 0 ac 1
+Gt 0 nt cin 0 1m
+Xtchk nt 0 da_term
+Gr 0 nr cin 0 1m
+Rchk nr 0 50
+
+.control
+set num_threads=1
+* Results are copied into the const plot, which every later plot sees; a flag that
+* was never set stays 0, and an undefined one makes the final test false.
+op
+let tcv = @R1[temp]
+set pl = $curplot
+setplot const
+let tc = {$pl}.tcv
+let okt = 0
+let okr = 0
+let okf = 0
+setplot $pl
+alter R1 dtemp = 16.85 - tc
+alter Rchk dtemp = 16.85 - tc
+* check 1: res_high_po thermal noise against 4kTR at the corner temperature
+ac lin 1 1meg 1meg
+let rl = mag(v(nt)) / 1m
+set pl = $curplot
+setplot const
+let rterm = {$pl}.rl
+setplot $pl
+noise v(nt) Vchk lin 1 1g 1g
+let rat = onoise_spectrum^2 / (4*boltz*(tc + 273.15)*rterm)
+set pl = $curplot
+setplot const
+let ratio_t = {$pl}.rat
+let okt = abs(ratio_t - 1) lt 0.05
+setplot $pl
+* check 2: the source resistor is at 290 K
+noise v(nr) Vchk lin 1 1g 1g
+let rat = onoise_spectrum^2 / (4*boltz*290*50)
+set pl = $curplot
+setplot const
+let ratio_r = {$pl}.rat
+let okr = abs(ratio_r - 1) lt 0.01
+setplot $pl
+* the noise figure at 1 GHz
+noise v(p2) V1 lin 1 1g 1g
+let nfl = 10*log10(inoise_spectrum^2 / (4*boltz*290*50))
+let okl = abs(real(frequency)/1e9 - 1) lt 1e-6
+set pl = $curplot
+setplot const
+let nfdb = {$pl}.nfl
+let okf = {$pl}.okl
+setplot $pl
+echo "note: termination noise ratio $&ratio_t at $&rterm ohm, source noise ratio $&ratio_r"
+let okall = okt * okr * okf
+if okall > 0.5
+  echo "nf_1g_db = $&nfdb"
+  quit 0
+end
+echo "ERROR: noise bench check failed (termination $&okt, source $&okr, grid $&okf)"
+quit 1
+.endc
+.end

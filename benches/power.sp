@@ -1,0 +1,42 @@
+Listral power: supply power at the on operating point, from a transient
+* The transient starts from the operating point (PD = 0, fc = 0) and the supply
+* current is averaged over 100..300 ns, well after any start-up step has settled;
+* a second average over 200..300 ns must agree within 1 %, else no figure.
+* All supply current passes Vdd: the bias blocks and the choke's drain feed.
+* The input port is terminated (50 ohm, no signal).
+.include cells/listral.spice
+.include benches/lib/passives.spice
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vfc fc 0 0
+R1 p1 0 50
+XCin p1 rfin cac
+XCout rfout p2 cac
+R2 p2 0 50
+XLch vdd rfout choke
+XDg vgt 0 decap
+XDd vdt 0 decap
+Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+
+.control
+set num_threads=1
+save vdd vdd#branch
+tran 0.1n 300n 0 0.1n
+* uniform 0.1 ns grid, then plain means over index ranges (no .meas: its own
+* output lines would read as figures)
+linearize vdd vdd#branch
+let pw = -v(vdd) * vdd#branch * 1e3
+let n = length(pw)
+let okn = n ge 3001
+let pavg = mean(pw[1000,3000])
+let plate = mean(pw[2000,3000])
+let okset = okn * (abs(plate / pavg - 1) lt 0.01)
+if okset > 0.5
+  echo "p_mw = $&pavg"
+  quit 0
+end
+echo "ERROR: power bench: no settled average"
+quit 1
+.endc
+.end

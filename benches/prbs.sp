@@ -1,0 +1,41 @@
+Listral prbs: 2.5 Gb/s PRBS7 through the amplifier, every bit recovered
+* Stimulus: written into the run folder by benches/prbs_check.py --write-pwl before
+* the transient (PRBS7, three cycles of 127 bits, 200 mV p-p EMF, 60 ps 20-80 %
+* edges, bit 0 at 1 ns, 0 V before it so the operating point sees the mean level);
+* no random source.  An XSPICE filesource plays it as the EMF behind the 50 ohm
+* source resistor.  The output across the 50 ohm load is written on a 2 ps grid to
+* prbs_out.dat; benches/prbs_check.py (the post script) finds the delay, samples the
+* last 254 bits and prints bit_errors.
+.include cells/listral.spice
+.include benches/lib/passives.spice
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vfc fc 0 0
+* port 1: EMF from the stimulus file, 50 ohm source resistor, AC coupling
+Asrc %v([s1]) prbs_emf
+.model prbs_emf filesource (file="prbs_in.txt" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+R1 s1 p1 50
+XCin p1 rfin cac
+* port 2: AC coupling into the 50 ohm load
+XCout rfout p2 cac
+R2 p2 0 50
+XLch vdd rfout choke
+XDg vgt 0 decap
+XDd vdt 0 decap
+Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+
+.control
+set num_threads=1
+shell python3 $ROOT/benches/prbs_check.py --write-pwl prbs_in.txt
+save p2
+* 381 bits from 1 ns end at 153.4 ns; 2 ns more for the amplifier's delay
+tran 2p 156n 0 2p
+linearize p2
+set wr_singlescale
+set wr_vecnames
+wrdata prbs_out.dat p2
+quit 0
+.endc
+.end

@@ -1,0 +1,48 @@
+Listral ringdown: 10 ps current kicks into G2 and D3, decay of the 5..20 GHz content
+* Guard against a mode that the ports do not see (design review R5): a cell with
+* negative input resistance ringing with the line coils above cut-off.
+* PD low, from the on operating point.  Two runs: a 1 mA, 10 ps kick (10 fC, about
+* 65 mV on a tap) into G2 alone, then into D3 alone, at 0.5 ns.  Each run records
+* v(g2) and v(d3) for 10 ns after the kick on a 1 ps grid; benches/ringdown_post.py
+* band-passes them to 5..20 GHz and compares the energy in the first 2 ns after the
+* kick with that in the last 2 ns (8..10 ns after it): decay_db, the lesser of the runs.
+* The deck instantiates da_core (whose g2 and d3 ports exist for this bench) and the
+* bias blocks itself, wired as in listral.
+.include cells/listral.spice
+.include benches/lib/passives.spice
+.param kg=1m kd=0
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vfc fc 0 0
+R1 p1 0 50
+XCin p1 rfin cac
+XCout rfout p2 cac
+R2 p2 0 50
+XLch vdd rfout choke
+XDg vgt 0 decap
+XDd vdt 0 decap
+Xcore rfin rfout vgt vdt vcas 0 g2 d3 da_core
+Xref vdd 0 pd iref bias_ref
+Xmir vdd 0 pd fc iref vgt vcas bias_mirror
+* the kicks: current into the tap, 10 ps flat, 1 ps edges
+Ikg 0 g2 pulse(0 {kg} 0.5n 1p 1p 10p 1)
+Ikd 0 d3 pulse(0 {kd} 0.5n 1p 1p 10p 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save g2 d3
+tran 1p 10.5n 0 1p
+linearize g2 d3
+wrdata ringdown_g2.dat g2 d3
+alterparam kg=0
+alterparam kd=1m
+reset
+tran 1p 10.5n 0 1p
+linearize g2 d3
+wrdata ringdown_d3.dat g2 d3
+quit 0
+.endc
+.end

@@ -1,0 +1,111 @@
+Listral sparam: S-parameters 10 MHz to 20 GHz, 50 ohm ports, stability factor mu
+* Two-port S-parameters from four .ac runs: port 1 driven (10 MHz..5 GHz at 50 points
+* a decade, 5..20 GHz at 200 points a decade, the fine grid for narrow dips of mu),
+* then port 2 driven on the same grids.  Each port is an EMF of 2 V behind 50 ohm,
+* so the incident wave is 1 and S11 = V(p1) - 1, S21 = V(p2) (and the same from port 2).
+* Reference planes: the outer sides of the coupling capacitors.
+* The bands meet at 10^9.7 Hz = 5.012 GHz, so the low band steps by exactly
+* 10^(1/50) from 10 MHz and 100 MHz is its point 50.
+* Figures: s21_100m_db; flat_3g_db and flat_4g_db, the largest |S21(f) - S21(100 MHz)|
+* in dB from 10 MHz to 3 GHz and to 4 GHz; s11_max_db and s22_max_db, the largest
+* from 10 MHz to 3 GHz; mu_min, the least Edwards-Sinsky
+* mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21,
+* over both bands.  Data for benches/plot_sparam.py: sparam_lo.dat, sparam_hi.dat.
+.include cells/listral.spice
+.include benches/lib/passives.spice
+
+* supply, power-down off, fast charge off
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vfc fc 0 0
+* port 1: 50 ohm source, AC coupling into RFIN
+V1 s1 0 dc 0 ac 2
+R1 s1 p1 50
+XCin p1 rfin cac
+* port 2: AC coupling from RFOUT into the 50 ohm load
+XCout rfout p2 cac
+R2 p2 s2 50
+V2 s2 0 dc 0 ac 0
+* choke from the supply onto the drain line's RFOUT end
+XLch vdd rfout choke
+* termination-node decaps
+XDg vgt 0 decap
+XDd vdt 0 decap
+Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+
+.control
+set num_threads=1
+save p1 p2
+ac dec 50 10meg 5.01187234g
+ac dec 200 5.01187234g 20g
+alter V1 ac = 0
+alter V2 ac = 2
+ac dec 50 10meg 5.01187234g
+ac dec 200 5.01187234g 20g
+* ac1/ac2: port 1 driven (low/high band); ac3/ac4: port 2 driven
+setplot ac1
+let s11 = p1 - 1
+let s21 = p2
+let s12 = ac3.p1
+let s22 = ac3.p2 - 1
+setplot ac2
+let s11 = p1 - 1
+let s21 = p2
+let s12 = ac4.p1
+let s22 = ac4.p2 - 1
+* Edwards-Sinsky mu on both bands
+foreach pl ac1 ac2
+  setplot $pl
+  let dd = s11*s22 - s12*s21
+  let c11 = real(s11) - j(imag(s11))
+  let mu = (1 - mag(s11)^2) / (mag(s22 - dd*c11) + mag(s12*s21))
+  let s11db = db(s11)
+  let s21db = db(s21)
+  let s12db = db(s12)
+  let s22db = db(s22)
+end
+* figures from the low band (10 MHz..5 GHz); every flag lives in ac1
+setplot ac1
+let fr = real(frequency)
+* index of 100 MHz: 50 points a decade from 10 MHz puts it at index 50
+let i100 = 50
+let ok100 = abs(fr[i100] / 100e6 - 1) lt 1e-6
+let s21_100m = s21db[i100]
+let in3 = fr le 3.0001e9
+let in4 = fr le 4.0001e9
+let dev = abs(s21db - s21_100m)
+let flat3 = vecmax(dev * in3)
+let flat4 = vecmax(dev * in4)
+* return losses: largest over 10 MHz..3 GHz (dB values are negative: shift before masking)
+let s11m = vecmax((s11db + 1000) * in3) - 1000
+let s22m = vecmax((s22db + 1000) * in3) - 1000
+let mulo = vecmin(mu)
+let muhi = vecmin(ac2.mu)
+let mumin = mulo
+if muhi < mulo
+  let mumin = muhi
+end
+* the runs must have produced the whole grid
+let okgrid = (length(fr) ge 135) * (length(ac2.frequency) ge 121)
+* S-parameters for the plot script (frequency, then re/im of each)
+set wr_singlescale
+set wr_vecnames
+setplot ac2
+wrdata sparam_hi.dat s11 s21 s12 s22
+setplot ac1
+wrdata sparam_lo.dat s11 s21 s12 s22
+* an undefined or failed flag makes the test false: no figure without every check
+let okall = ok100 * okgrid
+if okall > 0.5
+  echo "s21_100m_db = $&s21_100m"
+  echo "flat_3g_db = $&flat3"
+  echo "flat_4g_db = $&flat4"
+  echo "s11_max_db = $&s11m"
+  echo "s22_max_db = $&s22m"
+  echo "mu_min = $&mumin"
+  quit 0
+end
+echo "ERROR: sparam bench failed (100 MHz point $&ok100, grid $&okgrid)"
+quit 1
+.endc
+.end
