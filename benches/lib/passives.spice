@@ -3,16 +3,17 @@
 * the reason for every value stands beside it.
 *
 * Drain feed sizing (design review R4), from the step response of the drain node
-* to the cells' 36 mA at PD fall, choke 1.5 uH, 100 nF on VDT and at the output:
+* to the cells' 36 mA at PD fall, choke 1.5 uH, 10 nF on VDT and at the output:
 * the step first flows through the 25 ohm of the two 50 ohm branches, then moves
-* into the choke with tau = Lch/25 ohm = 60 ns (a large Ct cancels the RC pole
-* with its zero, so the sag is nearly R*I0*exp(-t/tau)).  A 10 ns current ramp at
-* 1.71 V gives a sag peak of 0.79 V (drain at 0.89 V) and 0.12 V left at 120 ns,
-* 0.07 V at 150 ns.  A larger Lch only stretches tau (2.2 uH: 0.22 V at 120 ns;
-* 3 uH: 0.31 V), so Lch takes its lower bound from the low end and nothing more.
-* With the four da_cell at ss_cold (30.5 mA, vcas stepped in 10 ns): the drain line
-* falls to 0.97 V (M2 keeps Vds >= 0.50 V, its Vdsat about 0.11 V), and is 0.10 V
-* from its final level 120 ns after the step, 0.06 V after 150 ns.
+* into the choke with tau = Lch/25 ohm = 60 ns.  A 10 ns current ramp at 1.71 V
+* leaves 0.15 V of sag at 120 ns (100 nF: 0.12 V; plain-ngspice step deck).
+* A larger Lch only stretches tau (2.2 uH: 0.28 V at 120 ns; 3 uH: 0.39 V), so Lch
+* takes its lower bound from the low end and nothing more.
+* 10 nF and not 100 nF: the two 50 ohm branches recharge these caps after every PD
+* edge with tau = 50 ohm * C; at 100 nF (5 us) the recharge current was still
+* falling 15 us into the power-down hold, far above the cells' leakage, and the
+* pdown bench refused to average it. At 10 nF (0.5 us) it is gone within 5 us, and
+* the wake-up settles as fast (wake at tt: 30 ns with either).
 * At PD rise Lch*dI/dt <= 0.06 V asks the cells' current to fall over at least
 * 1.5 uH * 36 mA / 0.06 V = 0.9 us (linear fall).
 
@@ -45,27 +46,27 @@ CP a b 50f
 
 * ---------------------------------------------------------------------------
 * AC coupling capacitor (Cac_in at RFIN, Cac_out at RFOUT): a broadband
-* multilayer 100 nF.  0.16 ohm at 10 MHz.  The large value is for the wake-up:
-* Cac_out is half the capacitance of the drain feed's RLC, and a large one puts
-* its RC pole (25 ohm * 200 nF = 5 us) under a zero that cancels it, so no slow
-* tail follows the sag.  Cac_in never recharges (vg is held through PD).
-* ESR 0.1 ohm; ESL 0.1 nH with the mounting: 1.9 ohm at 3 GHz (S11 under -30 dB
+* multilayer 10 nF.  1.6 ohm at 10 MHz against 50 (under 0.02 dB).  Cac_out is half
+* the capacitance of the drain feed's RLC (see above); 10 nF keeps its recharge
+* after a PD edge short (tau 0.5 us).  Cac_in never recharges (vg is held through PD).
+* ESR 0.1 ohm; ESL 0.1 nH with the mounting: 1.9 ohm at 3 GHz (S11 under -28 dB
 * on its own), 12.6 ohm at 20 GHz.
 .subckt cac a b
-C1 a m1 100n
+C1 a m1 10n
 R1 m1 m2 0.1
 L1 m2 b 0.1n
 .ends cac
 
 * ---------------------------------------------------------------------------
-* Termination-node decap (VGT, VDT): 100 nF broadband multilayer to ground.
-* VDT: the other half of the drain feed's capacitance (see above), and it must
-* hold the drain termination at AC ground down to 10 MHz (0.16 ohm against 50).
-* VGT: holds vg through the power-down gap (under 1 % droop in 100 us needs the
-* leakage at VGT under 100n * 11 mV / 100 us = 11 nA).
+* Termination-node decap (VGT, VDT): 10 nF broadband multilayer to ground.
+* VDT: the other half of the drain feed's capacitance (see above); it holds the
+* drain termination at AC ground down to 10 MHz (1.6 ohm against 50).
+* VGT: AC ground of the gate termination; through a power-down gap the mirror's
+* hold bias keeps it near vg (second review, case 1), so its droop does not bound
+* the gap (without the hold bias, 1 % in 100 us would need under 1.1 nA on VGT).
 * ESR 0.1 ohm, ESL 0.1 nH: the termination sees 50 + j1.9 ohm at 3 GHz.
 .subckt decap a b
-C1 a m1 100n
+C1 a m1 10n
 R1 m1 m2 0.1
 L1 m2 b 0.1n
 .ends decap

@@ -1,0 +1,139 @@
+Listral bias bench: bias_ref, bias_mirror and wake_seq with four da_cell as the load
+* Copy A starts at the on operating point: on figures at 1.5..2 us, PD high from 2 us
+* to 22 us (pull-down slope, power-down current, VGT droop), PD low at 22 us (wake, vcas
+* settling after fc falls). Copy B starts at the operating point with PD high and stays
+* there: its VGT against copy A's vg is the hold bias error.
+* Supplies from {vdd}; the cells' drains from an ideal source of their own.
+.include benches/lib/wake_seq.spice
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+Vpd pd 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
+Vrst rstn 0 {vdd}
+Xw clk rstn pd fc vdd 0 wake_seq_a
+
+* copy A
+Xref vdd 0 pd irefa bias_ref
+Viref irefa irefm 0
+Xmir vdd 0 pd fc irefm vgt vcas bias_mirror
+* bench decap on VGT and the gate termination to the line side
+Cgt vgt 0 3n
+Rgt vgt gl 50
+Vdc dcell 0 {vdd}
+Vicell dcell dl 0
+Xc1 gl dl vcas 0 da_cell
+Xc2 gl dl vcas 0 da_cell
+Xc3 gl dl vcas 0 da_cell
+Xc4 gl dl vcas 0 da_cell
+
+* copy B: PD held high from the operating point on
+Vddb vddb 0 {vdd}
+Xrefb vddb 0 vddb irefb bias_ref
+Xmirb vddb 0 vddb 0 irefb vgtb vcasb bias_mirror
+Cgtb vgtb 0 3n
+Rgtb vgtb glb 50
+Xd1 glb vddb vcasb 0 da_cell
+Xd2 glb vddb vcasb 0 da_cell
+Xd3 glb vddb vcasb 0 da_cell
+Xd4 glb vddb vcasb 0 da_cell
+
+.control
+set num_threads=1
+shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
+save v(vgt) v(vcas) v(pd) v(fc) v(vgtb) i(Vdd) i(Viref) i(Vicell)
+* sentinels: a measure that fails keeps the old value, so each is preset and tested;
+* measures print nothing (> /dev/null): only the figures below are in "name = number" form
+let bad = -1e30
+let iref_a = bad
+let ib_on = bad
+let vg_on = bad
+let vcas_on = bad
+let icell_on = bad
+let t90 = bad
+let t10 = bad
+let didt_min = bad
+let ib_pd = bad
+let vg_hold_end = bad
+let tfcf = bad
+let vcas_fin = bad
+let verr_max = bad
+let tlast = bad
+let vgtb_end = bad
+tran 1n 26u 0 2n
+let ib = -i(Vdd)
+let icell = i(Vicell)
+* ---- on, 1.5..2 us (copy A's bias blocks alone on Vdd; cells on Vdc)
+meas tran iref_a avg i(Viref) from=1.5u to=2u > /dev/null
+meas tran ib_on avg ib from=1.5u to=2u > /dev/null
+meas tran vg_on avg v(vgt) from=1.5u to=2u > /dev/null
+meas tran vcas_on avg v(vcas) from=1.5u to=2u > /dev/null
+meas tran icell_on avg icell from=1.5u to=2u > /dev/null
+* ---- PD rises at 2 us: the cells' current, 90 % to 10 %, and its steepest slope
+let icn = icell / icell_on
+meas tran t90 when icn=0.9 fall=1 from=2u > /dev/null
+meas tran t10 when icn=0.1 fall=1 from=2u > /dev/null
+let didt = deriv(icell)
+meas tran didt_min min didt from=2u to=12u > /dev/null
+* ---- power-down current over the last 5 us of the hold, and VGT at its end
+meas tran ib_pd avg ib from=17u to=22u > /dev/null
+meas tran vg_hold_end avg v(vgt) from=21.9u to=22u > /dev/null
+* ---- wake at 22 us: fc falls after 8 clocks; vcas to within 2 % of its final value
+meas tran tfcf when v(fc)=0.9 fall=1 from=21u > /dev/null
+meas tran vcas_fin avg v(vcas) from=25.5u to=26u > /dev/null
+let verr = abs(v(vcas) - vcas_fin) / vcas_fin
+meas tran verr_max max verr from=tfcf to=26u > /dev/null
+meas tran tlast when verr=0.02 fall=last from=tfcf > /dev/null
+* ---- hold bias: copy B (PD high from its operating point) against copy A's vg
+meas tran vgtb_end avg v(vgtb) from=25u to=26u > /dev/null
+if iref_a > bad
+  let iref_ua = iref_a*1e6
+  echo "iref_ua = $&iref_ua"
+end
+if ib_on > bad
+  let idd_on_ma = ib_on*1e3
+  echo "idd_on_ma = $&idd_on_ma"
+end
+if vg_on > bad
+  echo "vg_v = $&vg_on"
+end
+if vcas_on > bad
+  echo "vcas_v = $&vcas_on"
+end
+if ib_pd > bad
+  let idd_pd_ua = ib_pd*1e6
+  echo "idd_pd_ua = $&idd_pd_ua"
+end
+if verr_max > bad
+  if verr_max < 0.02
+    echo "vcas_settle_ns = 0"
+  else
+    if tlast > bad
+      let vcas_settle_ns = (tlast - tfcf)*1e9
+      echo "vcas_settle_ns = $&vcas_settle_ns"
+    end
+  end
+end
+if vg_hold_end > bad
+  if vg_on > bad
+    let vgt_droop_pct = abs(vg_hold_end - vg_on)/vg_on*100
+    echo "vgt_droop_pct = $&vgt_droop_pct"
+  end
+end
+if t10 > bad
+  if t90 > bad
+    let icell_fall_ns = (t10 - t90)*1e9
+    echo "icell_fall_ns = $&icell_fall_ns"
+  end
+end
+if didt_min > bad
+  let icell_didt_ma_us = -didt_min*1e-3
+  echo "icell_didt_ma_us = $&icell_didt_ma_us"
+end
+if vgtb_end > bad
+  if vg_on > bad
+    let vgt_hold_err_pct = abs(vgtb_end - vg_on)/vg_on*100
+    echo "vgt_hold_err_pct = $&vgt_hold_err_pct"
+  end
+end
+.endc
+.end

@@ -18,3 +18,77 @@ plain-ngspice deck is named.
    2.8 x 2.8 um (17.4 fF at tt), x = 0.678 at ss_cold, with room for extracted wiring.
 4. **model/y11.py's command line**: a `--freq` list swallowed the mode name. Fix: the option
    belongs to each mode.
+
+## Lines, passives and benches (first cut)
+
+5. **100 MHz was not on the S-parameter grid.** `ac dec 50 10meg 5g` spreads its points so
+   the last lands on 5 GHz, and 100 MHz fell between two; the bench's own check caught it.
+   Fix: the two bands meet at 10^9.7 Hz (5.012 GHz), so the low band steps by exactly
+   10^(1/50) from 10 MHz and 100 MHz is a grid point.
+6. **The noise source resistor at the wrong temperature** (second review, case 2). In
+   ngspice-45 an instance `temp=16.85` on the source resistor gave the noise of 317 K (a 27 C
+   offset), and `dtemp={16.85-temper}` gave no noise at all. Fix: the deck reads the
+   circuit temperature back (`@R1[temp]`), then `alter R1 dtemp = 16.85 - T`; it checks that on
+   a replica resistor against 4k*290*50 (within 1 %) and checks a da_term against 4kTR at the
+   corner temperature (within 5 %) before it prints any figure.
+7. **A noise figure printed after failed checks.** Vectors do not carry between ngspice plots,
+   and an `if` on a missing vector is simply false. Fix: results are copied into the const
+   plot, and each deck prints figures only when a pass flag is 1.
+8. **Extra figures from `.meas` in a control block.** `meas` prints its own `name = value`
+   lines, which sign-off reads as figures. Fix: the power, wake and pdown decks use
+   `linearize` and means or maxima over fixed index ranges instead.
+9. **A false 37 dB floor in the ring-down figure.** A brick-wall FFT band-pass has 1/t tails.
+   Fix: a causal fourth-order Butterworth band-pass; on a synthetic 10 GHz tone decaying
+   with 2 ns it reads 34.4 dB against 34.7 dB expected.
+10. **The PRBS stimulus file was not read.** XSPICE's filesource takes no unit suffixes in
+    its data file. Fix: the generator writes plain numbers.
+11. **The drain feed's step response (design review R4).** A 36 mA step (10 ns ramp) into the
+    drain network at 1.71 V, with Cac_out and the VDT decap at 10 nF, left 0.15 V of sag at
+    120 ns with Lch = 1.5 uH, 0.28 V with 2.2 uH and 0.39 V with 3 uH: the sag decays with
+    Lch/25 ohm, so a larger choke only slows it. Fix: Lch = 1.5 uH (its low-end bound) and
+    100 nF on both, whose RC pole sits under a zero: peak sag 0.79 V, 0.12 V left at 120 ns
+    (plain-ngspice step deck of the drain network). With the four cells at ss_cold the drain
+    fell to 0.97 V, M2 kept 0.50 V across it.
+12. **The plan's 300 ns current fall at PD rise** (second review, case 3). With 1.5 uH at
+    1.89 V the drain peaked at 2.056 V for a 300 ns linear fall, 1.973 V for 600 ns, 1.945 V
+    for 900 ns (plain-ngspice deck of the drain network with a ramped current). Fix: the
+    bias mirror's vcas pull-down is sized for a fall of at least 0.9 us.
+
+## Bias blocks and the sequencer (first cut)
+
+13. **iref was 0.** The mirror's diode node was named vn0 and never met the iref port. Fix:
+    the node is iref.
+14. **The replica drew a fifth of the cell's current per um** in plain ngspice: without
+    `set ngbehavior=hsa` ngspice treats nf wrongly. signoff writes that setting itself; the
+    scratch runner used while designing now does too.
+15. **pfet 0.42/20 is fatal at ss** (a negative Pclm in that bin), and **nfet L = 30 um has no
+    model bin.** Fix: 0.42/10 pfets and 0.6/20 nfets, in series where more length is needed.
+16. **The d_cosim file path was lower-cased** (ngspice keeps case only in `file=`). Fix: each
+    deck copies build/rtl/wake_seq.vvp into its run folder and names it relatively.
+17. **fc was X (0.9 V) at the operating point**: Icarus missed the reset edge at t = 0. Fix: a
+    power-on reset in the bench wrapper benches/lib/wake_seq.spice spans a few clock edges.
+18. **vcas was 1.72 V** with plain nfet diodes (worse at L = 0.15). Fix: two lvt diodes 36/0.5.
+19. **The vcas pull-down's first sizing, 1/20 of MN0, gave 41.2 mA/us at ff_hot**, over the
+    40 mA/us that keeps Lch*dI/dt under 0.06 V with 1.5 uH (bias bench, plain ngspice).
+    Fix then: 1/60 (20 mA/us at tt, 32.5 at ff_hot).
+20. **The 1/60 pull-down never turned the amplifier off in the wake bench's 2 us hold**: the
+    tone was still 23.5 % of its on amplitude at the end of the hold (wake at tt; the
+    measurement refused to print settle_ns). Cause: the current limit spends about 1 us
+    taking vcas through the flat top of the cells' I(vcas), where M1 keeps its saturation
+    margin, before the current starts to fall. Fix: 1/30 (scratch deck of vcas and the choke
+    current at PD rise, `signoff sim` at each corner): 3.6 % of the tone left at tt; the drain
+    peaks 1.826 V at tt, 1.933 V at ff_hot, 1.947 V at ff_cold. Tried and dropped: 1/20
+    (ff_hot 1.954 V, ff_cold 1.966 V), and a resistor pull-down (exponential fall; ss_hot
+    slower still and ff_cold 1.963 V). Still open: at ss_cold and ss_hot the 1/30 limit leaves
+    24.5 % and 19.2 % of the tone at the end of the hold (wake at those corners), while
+    ff_cold's kick allows no faster fixed limit: the constant-gm reference moves the cells'
+    total current from 24 mA (ss_cold) to 56 mA (ff_hot), and a current limit taken from iref
+    moves with it. The fall needs a slope held across corners (a controlled ramp of the
+    cells' current), which is the corners issue's work.
+21. **The pdown bench could not average the power-down current at tt**: the two halves of
+    its 16..21 us window differed by more than 10 %, and it refused to print idd_ua. Cause:
+    the 100 nF coupling and termination caps recharge through 50 ohm after the drain line
+    returns to VDD at power-down (tau 5 us), a current far above the leakage still falling
+    15 us later. Fix: 10 nF (tau 0.5 us), at under 0.02 dB of loss at 10 MHz: pdown at tt
+    then read 0.354 uA, and wake at tt still settled in 30 ns, sparam at tt kept S21 at
+    7.93 dB with S11 at -28.3 dB (was -32.8 dB).
