@@ -56,8 +56,6 @@ let ib_pd = bad
 let vg_hold_end = bad
 let tfcf = bad
 let vcas_fin = bad
-let verr_max = bad
-let tlast = bad
 let vgtb_end = bad
 tran 1n 26u 0 2n
 let ib = -i(Vdd)
@@ -81,8 +79,10 @@ meas tran vg_hold_end avg v(vgt) from=21.9u to=22u > /dev/null
 meas tran tfcf when v(fc)=0.9 fall=1 from=21u > /dev/null
 meas tran vcas_fin avg v(vcas) from=25.5u to=26u > /dev/null
 let verr = abs(v(vcas) - vcas_fin) / vcas_fin
-meas tran verr_max max verr from=tfcf to=26u > /dev/null
-meas tran tlast when verr=0.02 fall=last from=tfcf > /dev/null
+* the last sample after fc falls with vcas outside 2 %: vector arithmetic, not a measure,
+* since a `when` that finds no crossing is an error even where vcas never left the band
+let late = (time gt tfcf) * (verr gt 0.02)
+let tlast = vecmax(late * time)
 * ---- hold bias: copy B (PD high from its operating point) against copy A's vg
 meas tran vgtb_end avg v(vgtb) from=25u to=26u > /dev/null
 if iref_a > bad
@@ -103,14 +103,13 @@ if ib_pd > bad
   let idd_pd_ua = ib_pd*1e6
   echo "idd_pd_ua = $&idd_pd_ua"
 end
-if verr_max > bad
-  if verr_max < 0.02
-    echo "vcas_settle_ns = 0"
-  else
-    if tlast > bad
+if tfcf > bad
+  if vcas_fin > bad
+    let vcas_settle_ns = 0
+    if tlast > tfcf
       let vcas_settle_ns = (tlast - tfcf)*1e9
-      echo "vcas_settle_ns = $&vcas_settle_ns"
     end
+    echo "vcas_settle_ns = $&vcas_settle_ns"
   end
 end
 if vg_hold_end > bad

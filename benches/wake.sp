@@ -4,7 +4,7 @@ Listral wake: 500 MHz tone through a power-down gap; PD rises at 1 us, falls at 
 * between bursts. A 500 MHz tone of 100 mV p-p EMF from 50 ohm runs all the while. PD
 * rises at 1 us (2 us hold), falls at 3 us; wake_seq (RTL under d_cosim, 100 MHz bench
 * clock) raises fc at the fall and drops it after 8 clocks. The deck writes the output at
-* the 50 ohm load and PD to wake.dat, and benches/wake_measure.py (post) fits each 2 ns
+* the 50 ohm load, PD and the drain line at RFOUT to wake.dat, and benches/wake_measure.py (post) fits each 2 ns
 * cycle and prints settle_ns. The deck prints vd_max_v, the highest drain-line voltage
 * at RFOUT over the run, tone included (the tone-free PD-entry kick is pdown's vd_max_v).
 .include cells/listral.spice
@@ -44,7 +44,7 @@ if npts < 1000
 end
 let vdmax = vecmax(v(rfout))
 echo "vd_max_v = $&vdmax"
-wrdata wake.dat v(out) v(pd)
+wrdata wake.dat v(out) v(pd) v(rfout)
 quit 0
 .endc
 .end

@@ -3,7 +3,11 @@
 // the N-th rising clk edge after that. pd high holds fc low and arms the sequencer.
 // rst_n low holds fc low and disarms it: after reset, fc only follows a fall of pd.
 // N = 8 at the 100 MHz bench clock gives an 80 ns window.
-`timescale 1ns / 1ps
+// Precision 100 ps: under ngspice's d_cosim the Icarus shim reports an error whenever the
+// analog solver steps back past the Verilog time by more than one tick; ngspice's timestep
+// here is up to 20 ps, so a 1 ps tick made such back-steps errors (wake at ff_hot). The
+// sequencer's events are clock edges 10 ns apart, so 100 ps resolves them.
+`timescale 1ns / 100ps
 
 module wake_seq #(
     parameter int N = 8

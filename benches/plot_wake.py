@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Plot of the wake bench: the tone amplitude of each 2 ns cycle at the load and the
+drain line at RFOUT, over the power-down gap and the wake-up (design review R4's sag).
+
+    python3 benches/plot_wake.py RUN_DIR OUT_PNG
+
+RUN_DIR is the wake bench's run folder (it holds wake.dat: time, output, PD, RFOUT).
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wake_measure as wm  # noqa: E402
+
+
+def main(run_dir, out_png):
+    data = np.loadtxt(Path(run_dir) / "wake.dat")
+    if data.shape[1] < 6:
+        sys.exit("plot_wake: wake.dat has no RFOUT column")
+    t, v, pd, vd = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    starts, amps = wm.cycle_amplitudes(t, v, 0.8e-6, t[-1])
+    _, rises, falls = wm.edges(t, pd)
+    fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
+    ax1.plot((starts + wm.T_CYCLE / 2) * 1e6, amps * 1e3)
+    ax1.set_ylabel("tone at load (mV)")
+    ax1.set_title("Listral wake bench: PD high from 1 to 3 us, 500 MHz tone")
+    sel = t >= 0.8e-6
+    ax2.plot(t[sel] * 1e6, vd[sel])
+    ax2.set_ylabel("drain line at RFOUT (V)")
+    ax2.set_xlabel("time (us)")
+    for ax in (ax1, ax2):
+        for edge in rises + falls:
+            ax.axvline(edge * 1e6, color="grey", lw=0.6, ls=":")
+        ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(out_png)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

@@ -92,3 +92,13 @@ plain-ngspice deck is named.
     15 us later. Fix: 10 nF (tau 0.5 us), at under 0.02 dB of loss at 10 MHz: pdown at tt
     then read 0.354 uA, and wake at tt still settled in 30 ns, sparam at tt kept S21 at
     7.93 dB with S11 at -28.3 dB (was -32.8 dB).
+22. **A sign-off run voided by the Icarus shim** (wake at ff_hot): `Error: time reversal
+    (3.072579e-06->3.072572986e-06) in Icarus Shim VPI!`. ngspice stepped back 6 ps past the
+    Verilog time after fc fell; the shim reports any step back longer than one Verilog tick
+    (1 ps), and sign-off rightly takes any ngspice error as a failed run. Fix: the sequencer's
+    timescale precision is 100 ps (its events are clock edges 10 ns apart); wake at ff_hot
+    then ran clean (54 ns, `signoff sim ... wake --corner ff_hot`).
+23. **The bias bench gave no value at ff_cold**: its vcas settling `meas ... when verr=0.02
+    fall=last` found no crossing, and a failed measure voids the run. Fix: the last sample
+    after fc falls with vcas outside 2 % is taken by vector arithmetic, and no measure that may
+    legitimately find nothing is run.
