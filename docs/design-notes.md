@@ -102,3 +102,24 @@ plain-ngspice deck is named.
     fall=last` found no crossing, and a failed measure voids the run. Fix: the last sample
     after fc falls with vcas outside 2 % is taken by vector arithmetic, and no measure that may
     legitimately find nothing is run.
+
+## Line capacitance per corner (design review R9)
+
+One cell at its operating point from the real bias, Im(Y)/w at 1 GHz, the gate side with
+da_core's 1.45 x 1.45 um pad (`signoff sim signoff/listral.toml linecap --corner C`,
+2026-12-20):
+
+| corner | gate section (fF) | drain section (fF) | mismatch |
+|---|---|---|---|
+| tt | 166.2 | 164.7 | 0.88 % |
+| ss_cold | 163.7 | 171.2 | 4.41 % |
+| ss_hot | 166.5 | 173.1 | 3.79 % |
+| ff_cold | 167.1 | 154.8 | 7.94 % |
+| ff_hot | 171.1 | 157.7 | 8.51 % |
+
+24. **The line sections part by 8 % at the fast corners** (row line_match, 5 %). The drain
+    section follows M2's drain junction, which the kit's cap corner moves by about +-5 %,
+    while the gate section (Cgs under degeneration, the pad) moves less and the other way.
+    No fixed pad serves every corner: without the pad, ff_cold would read about 4.6 % and
+    ss_cold about 7.4 %. Open (listed): the corners issue may trade pad and M2's drain
+    geometry. The delay error it makes is small, about 2 degrees at 4 GHz at the far cell.
