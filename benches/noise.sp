@@ -8,7 +8,8 @@ Listral noise: noise figure at 1 GHz from .noise, 50 ohm source at 290 K
 * sqrt(4 k 290 50) |V(p2)/V1|:  F = inoise^2 / (4 k 290 50).
 * The 50 ohm load is noiseless (noisy=0): its noise is that of the next stage,
 * no part of the amplifier's noise figure.
-* Checks run in the same deck, before any figure is printed:
+* Checks run in the same deck, before any figure is printed (their ratios are printed
+* too, src_noise_ratio and term_noise_ratio, as project rows):
 *  - res_high_po makes thermal noise: an isolated da_term, fed by a noiseless
 *    transconductor, against 4 k T R at the corner temperature (R read from .ac);
 *    at tt this gave 1.004 nV/rtHz for 50.9 ohm, 4kTR within 0.1 %.
@@ -90,6 +91,8 @@ echo "note: termination noise ratio $&ratio_t at $&rterm ohm, source noise ratio
 let okall = okt * okr * okf
 if okall > 0.5
   echo "nf_1g_db = $&nfdb"
+  echo "src_noise_ratio = $&ratio_r"
+  echo "term_noise_ratio = $&ratio_t"
   quit 0
 end
 echo "ERROR: noise bench check failed (termination $&okt, source $&okr, grid $&okf)"
