@@ -52,7 +52,8 @@ if okh < 0.5
   quit 1
 end
 let idd_ua = iavg*1e6
-let icells_ua = -mean(vch#branch[16000,21000])*1e6
+* Vch runs from vdd into the choke: a positive branch current is drawn by the cells
+let icells_ua = mean(vch#branch[16000,21000])*1e6
 let ibias_ua = idd_ua - icells_ua
 let vdmax = vecmax(v(rfout))
 echo "idd_ua = $&idd_ua"

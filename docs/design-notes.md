@@ -123,3 +123,12 @@ da_core's 1.45 x 1.45 um pad (`signoff sim signoff/listral.toml linecap --corner
     No fixed pad serves every corner: without the pad, ff_cold would read about 4.6 % and
     ss_cold about 7.4 %. Open (listed): the corners issue may trade pad and M2's drain
     geometry. The delay error it makes is small, about 2 degrees at 4 GHz at the far cell.
+25. **The power-down hold bias misses vg by 5 % at ff_cold and ss_hot** (bias bench, CI run of
+    2026-12-20; 0.37 % at tt). Cause: the hold bias is three long pfets into three long nfet
+    diodes, a stack whose voltage follows thresholds and temperature differently from the
+    replica that sets vg. Open (listed): a hold bias that copies the replica at a tiny
+    current is the corners issue's work. wake_pdstart, the bench that starts with PD high,
+    still settles within 56 ns at every corner.
+26. **The pdown bench printed the cells' share with the wrong sign** (icells_ua, a figure no
+    row judges): Vch's branch current is positive when drawn from vdd into the choke. Fix:
+    the sign; at ff_hot the cells draw 0.061 uA of the 0.595 uA in power-down.
