@@ -92,29 +92,6 @@ constant-gm reference moves the cells' total current from 23.9 mA at ss_cold thr
 37.5 mA at tt to 55.5 mA at ff_hot (a scratch deck of the choke current, `signoff sim` at
 each corner, not committed).
 
-## Re(Y11) of one cell
-
-`python3 model/y11.py cell` (tt, 2026-12-20) biases one da_cell at 9 mA (vg 1.136 V, vcas
-1.45 V) and reads gm 52.3 mS, Cgs 128.0 fF, Rs 14.44 ohm (gm*Rs 0.755) and the source node:
-M1's junction 59.9 fF, the passives with Cs 27.9 fF. The formula is Y11 = 1/Zin with
-Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs), Zs = Rs || Csrc (Rg = 0: the model has no gate
-resistance). "Without Cs" removes the MIM Cs only; M1's junction stays.
-
-| | Csrc | x = gm*Rs*Csrc/Cgs | Re(Y11) at 1 GHz, formula / .ac | at 3 GHz, formula / .ac |
-|---|---|---|---|---|
-| with Cs | 87.8 fF | 0.518 | 1.46 / 4.83 uS | 13.1 / 43.4 uS |
-| without Cs | 70.4 fF | 0.415 | 1.77 / 5.12 uS | 15.9 / 46.0 uS |
-
-Cs lowers the cell's input loss, as designed, by about 17 % (formula) and 6 % (.ac). The
-transistor's own Re(Y11) is 3.3 times the formula's: the formula leaves out Cgd into the
-cascode node, gmbs, gds and the model's gate-to-body loss. That gap is open (listed in
-signoff/pending); either way the loss is small, about 0.001 Np a section at 3 GHz. x at the
-other corners, from the same script: 0.678 ss_cold, 0.567 ss_hot, 0.449 ff_cold, 0.406
-ff_hot, all under the 0.7 budget. tests/test_y11.py checks the measurement on a
-small-signal cell of known values (tests/cases/y11_small.spice), and three planted faults
-(tests/faults/) must make it fail: Rs and Cs swapped, the Cs term's sign flipped, the
-netlist missing.
-
 ## Commands
 
 - `make sim`: the main job. Sets up its Python environment, runs the S-parameter bench at
@@ -154,6 +131,29 @@ The plan's review (design review, findings R1 to R10) and the test or run that g
 A second review of the plan (three cases: the gate line held only by stored charge, the
 noise source's temperature, the PD-entry kick of a 300 ns fall) is entered in
 doc/design_review.rst with what the design does about each.
+
+## Re(Y11) of one cell
+
+`python3 model/y11.py cell` (tt, 2026-12-20) biases one da_cell at 9 mA (vg 1.136 V, vcas
+1.45 V) and reads gm 52.3 mS, Cgs 128.0 fF, Rs 14.44 ohm (gm*Rs 0.755) and the source node:
+M1's junction 59.9 fF, the passives with Cs 27.9 fF. The formula is Y11 = 1/Zin with
+Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs), Zs = Rs || Csrc (Rg = 0: the model has no gate
+resistance). "Without Cs" removes the MIM Cs only; M1's junction stays.
+
+| | Csrc | x = gm*Rs*Csrc/Cgs | Re(Y11) at 1 GHz, formula / .ac | at 3 GHz, formula / .ac |
+|---|---|---|---|---|
+| with Cs | 87.8 fF | 0.518 | 1.46 / 4.83 uS | 13.1 / 43.4 uS |
+| without Cs | 70.4 fF | 0.415 | 1.77 / 5.12 uS | 15.9 / 46.0 uS |
+
+Cs lowers the cell's input loss, as designed, by about 17 % (formula) and 6 % (.ac). The
+transistor's own Re(Y11) is 3.3 times the formula's: the formula leaves out Cgd into the
+cascode node, gmbs, gds and the model's gate-to-body loss. That gap is open (listed in
+signoff/pending); either way the loss is small, about 0.001 Np a section at 3 GHz. x at the
+other corners, from the same script: 0.678 ss_cold, 0.567 ss_hot, 0.449 ff_cold, 0.406
+ff_hot, all under the 0.7 budget. tests/test_y11.py checks the measurement on a
+small-signal cell of known values (tests/cases/y11_small.spice), and three planted faults
+(tests/faults/) must make it fail: Rs and Cs swapped, the Cs term's sign flipped, the
+netlist missing.
 
 ## Repository
 
