@@ -78,9 +78,10 @@ XMSWF f2 fce vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95
 * the pull-down is a current limit on the 17 pF of vcas. Sized between two bounds: fast enough
 * that the tone is under 10 % of its on amplitude 1.8 us after PD rises (the wake bench's
 * power-down window; 3.6 % at tt), slow enough that the PD-entry kick Lch*dI/dt keeps the drain
-* under 1.95 V (steepest fall 26.5 mA/us at tt, 43.6 at ff_hot and 48.9 at ff_cold: drain
-* peaks 1.826, 1.933 and 1.947 V). The first cut, 1/60, left 23.5 % of the tone at tt. The ss
-* corners still fall too slowly for the window (see signoff/pending).
+* under 1.95 V (steepest fall 28.9 mA/us at tt, 48.3 at ff_hot, 54.1 at ff_cold in the bias
+* bench; the pdown bench's drain peaks 1.829 V at tt, 1.940 V at ff_hot, 1.955 V at ff_cold,
+* over by 5 mV there). The first cut, 1/60, left 23.5 % of the tone at tt. The ss corners
+* still fall too slowly for the window, and ff_cold kicks too high (see signoff/pending).
 * MSS: minimum sampling switch (least charge injection into Ch); Ch: 0.5 pF MIM holds the
 * gate for the whole fall (pA leakage)
 XMSS vnh pdb iref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

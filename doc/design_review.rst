@@ -50,7 +50,8 @@ The case held for the plan.
 
 Now (fixed at tt; one corner still open): the budget is the slope, not the fall time. The
 vcas pull-down in bias_mirror is a current limit sized so that the cells' current falls
-over about 1.3 us at tt (steepest 26.5 mA/us, 40 mV across 1.5 uH), and the kick is
+(90 % to 10 %) over 1.32 us at tt, steepest 28.9 mA/us, 43 mV across 1.5 uH (bias bench in
+the CI run of 2026-12-20; 0.79 us and 54.1 mA/us at ff_cold), and the kick is
 measured in the tone-free pdown bench (pdown.vd_max_v, project row pd_entry_kick, at most
 1.95 V, every corner). The wake bench still prints its own vd_max_v with the tone (project
 row wake_drain_max). At ff_cold the drain reaches 1.955 V: still open, listed in
