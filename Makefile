@@ -1,6 +1,6 @@
 # Listral: four-section distributed amplifier, SKY130 hard macro.
-#   make sim    the main job: the S-parameter bench at tt, its figures and docs/plots/sparam_tt.png
-#   make plots  sim, and the wake bench at tt with docs/plots/wake_tt.png
+#   make sim    the main job: the S-parameter bench at tt, its figures and doc/plots/sparam_tt.png
+#   make plots  sim, and the wake bench at tt with doc/plots/wake_tt.png
 #   make test   sets up what it needs, runs the tests, the whole sign-off, and prints signoff/pending
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -31,12 +31,12 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 
 sim: setup
 	signoff sim $(CONFIG) sparam --corner tt --samples 0
-	$(PY) benches/plot_sparam.py build/signoff/listral.sim.sparam/spec/sparam/tt docs/plots/sparam_tt.png
+	$(PY) benches/plot_sparam.py build/signoff/listral.sim.sparam/spec/sparam/tt doc/plots/sparam_tt.png
 
 # The datasheet's curves at tt: S-parameters and the wake-up (each PNG names its bench).
 plots: sim
 	signoff sim $(CONFIG) wake --corner tt --samples 0
-	$(PY) benches/plot_wake.py build/signoff/listral.sim.wake/spec/wake/tt docs/plots/wake_tt.png
+	$(PY) benches/plot_wake.py build/signoff/listral.sim.wake/spec/wake/tt doc/plots/wake_tt.png
 
 pytest: setup
 	$(PY) -m pytest -q tests

@@ -1,20 +1,8 @@
 Listral noise: noise figure at 1 GHz from .noise, 50 ohm source at 290 K
-* F is defined for a 290 K source.  The source resistor R1 is therefore set to
-* 290 K (dtemp = 16.85 C - circuit temperature, set by alter once the circuit
-* temperature is read back; ngspice-45 applies an instance temp= with a 27 C offset,
-* dtemp is right), while the amplifier runs at the corner temperature.
-* V1 is the EMF in series with R1, so .noise's input-referred spectrum is
-* onoise / |V(p2)/V1|, and the source resistor's own output noise is
-* sqrt(4 k 290 50) |V(p2)/V1|:  F = inoise^2 / (4 k 290 50).
-* The 50 ohm load is noiseless (noisy=0): its noise is that of the next stage,
-* no part of the amplifier's noise figure.
-* Checks run in the same deck, before any figure is printed (their ratios are printed
-* too, src_noise_ratio and term_noise_ratio, as project rows):
-*  - res_high_po makes thermal noise: an isolated da_term, fed by a noiseless
-*    transconductor, against 4 k T R at the corner temperature (R read from .ac);
-*    at tt this gave 1.004 nV/rtHz for 50.9 ohm, 4kTR within 0.1 %.
-*  - the dtemp on R1 works: a replica Rchk with the same alter against 4 k 290 50.
-* Sparse solver: KLU breaks .noise.
+* the source resistor is altered to 290 K once the circuit temperature is read back,
+* because an instance temp= comes out 27 C off in ngspice-45
+* the 50 ohm load is noiseless: its noise belongs to the next stage
+* no KLU: it breaks .noise
 .include cells/listral.spice
 .include benches/lib/passives.spice
 .options sparse

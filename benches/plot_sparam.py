@@ -4,7 +4,7 @@
 Usage: python3 benches/plot_sparam.py [RUN_DIR] [OUT_PNG]
 RUN_DIR holds sparam_lo.dat and sparam_hi.dat as the sparam deck writes them
 (default: $SIGNOFF_DIR, else build/signoff/listral.sim.sparam/spec/sparam/tt);
-OUT_PNG defaults to docs/plots/sparam_tt.png.
+OUT_PNG defaults to doc/plots/sparam_tt.png.
 """
 import os
 import sys
@@ -23,7 +23,7 @@ def load(path):
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.environ.get(
         "SIGNOFF_DIR", "build/signoff/listral.sim.sparam/spec/sparam/tt")
-    out = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/sparam_tt.png"
+    out = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/sparam_tt.png"
     parts = [load(os.path.join(run, n)) for n in ("sparam_lo.dat", "sparam_hi.dat")]
     f = np.concatenate([p[0] for p in parts])
     s = [np.concatenate([p[1][k] for p in parts]) for k in range(4)]

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Plot of the wake bench: the tone amplitude of each 2 ns cycle at the load and the
-drain line at RFOUT, over the power-down gap and the wake-up (design review R4's sag).
+"""Plot of the wake bench: tone amplitude per cycle and the drain line at RFOUT.
 
-    python3 benches/plot_wake.py RUN_DIR OUT_PNG
-
-RUN_DIR is the wake bench's run folder (it holds wake.dat: time, output, PD, RFOUT).
+Usage: plot_wake.py RUN_DIR OUT_PNG
 """
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
 Listral power: supply power at the on operating point, from a transient
-* The transient starts from the operating point (PD = 0, fc = 0) and the supply
-* current is averaged over 100..300 ns, well after any start-up step has settled;
-* a second average over 200..300 ns must agree within 1 %, else no figure.
-* All supply current passes Vdd: the bias blocks and the choke's drain feed.
-* The input port is terminated (50 ohm, no signal).
 .include cells/listral.spice
 .include benches/lib/passives.spice
 

@@ -1,11 +1,6 @@
 Listral prbs: 2.5 Gb/s PRBS7 through the amplifier, every bit recovered
-* Stimulus: written into the run folder by benches/prbs_check.py --write-pwl before
-* the transient (PRBS7, three cycles of 127 bits, 200 mV p-p EMF, 60 ps 20-80 %
-* edges, bit 0 at 1 ns, 0 V before it so the operating point sees the mean level);
-* no random source.  An XSPICE filesource plays it as the EMF behind the 50 ohm
-* source resistor.  The output across the 50 ohm load is written on a 2 ps grid to
-* prbs_out.dat; benches/prbs_check.py (the post script) finds the delay, samples the
-* last 254 bits and prints bit_errors.
+* prbs_in.txt is written into the run folder by benches/prbs_check.py --write-pwl before the run
+* (plain numbers: the filesource takes no unit suffixes)
 .include cells/listral.spice
 .include benches/lib/passives.spice
 

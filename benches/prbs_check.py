@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""PRBS7 stimulus and bit check for the prbs bench.
-
-  python3 benches/prbs_check.py --write-pwl FILE
-      writes the stimulus (time, EMF) for the deck's filesource: PRBS7
-      (x^7 + x^6 + 1, seed 1111111), three cycles of 127 bits at 2.5 Gb/s,
-      200 mV p-p EMF centred on 0 V, linear edges of 100 ps (60 ps 20-80 %),
-      bit 0 starting at T0 = 1 ns, 0 V before it.  No randomness: the same file
-      every run.
-
-  python3 benches/prbs_check.py
-      reads prbs_out.dat (time, v(p2): the voltage across the 50 ohm load) from
-      $SIGNOFF_DIR (default: the current folder).  The amplifier's delay is found by
-      cross-correlating the output with the inverted stimulus over the first cycle;
-      the last 254 bits are sampled at their centres (plus the delay) against the
-      output midpoint (its mean over those two cycles, a whole number of PRBS
-      periods) and compared with the inverted input bits.  Bits past the end of the
-      record count as errors.  Prints bit_errors; exits non-zero if the record is
-      missing, unreadable or short.
-"""
+"""PRBS7 stimulus for the prbs bench (--write-pwl FILE), and its bit check."""
 import os
 import sys
 

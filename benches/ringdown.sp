@@ -1,13 +1,5 @@
 Listral ringdown: 10 ps current kicks into G2 and D3, decay of the 5..20 GHz content
-* Guard against a mode that the ports do not see (design review R5): a cell with
-* negative input resistance ringing with the line coils above cut-off.
-* PD low, from the on operating point.  Two runs: a 1 mA, 10 ps kick (10 fC, about
-* 65 mV on a tap) into G2 alone, then into D3 alone, at 0.5 ns.  Each run records
-* v(g2) and v(d3) for 10 ns after the kick on a 1 ps grid; benches/ringdown_post.py
-* band-passes them to 5..20 GHz and compares the energy in the first 2 ns after the
-* kick with that in the last 2 ns (8..10 ns after it): decay_db, the lesser of the runs.
-* The deck instantiates da_core (whose g2 and d3 ports exist for this bench) and the
-* bias blocks itself, wired as in listral.
+* da_core and the bias are instantiated here, because only da_core exposes g2 and d3
 .include cells/listral.spice
 .include benches/lib/passives.spice
 .param kg=1m kd=0

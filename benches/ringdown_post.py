@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Ring-down figure from the ringdown deck's waveforms.
-
-Reads ringdown_g2.dat and ringdown_d3.dat (time, v(g2), v(d3) on a 1 ps grid) from
-$SIGNOFF_DIR (default: the current folder).  For each run the two tap voltages are
-band-passed to 5..20 GHz (a causal 4th-order Butterworth band-pass, whose own
-impulse response dies out within a few hundred ps, unlike a brick-wall filter's
-1/t tail; the settled level before the kick is removed first), and the energy in the first
-2 ns after the kick is compared with that in the last 2 ns (8..10 ns after it).
-Prints decay_db, the lesser of the two runs.  Exits non-zero if a file is missing,
-short or not finite.
-"""
+"""Ring-down decay of the 5..20 GHz content after the kicks into G2 and D3."""
 import os
 import sys
 

@@ -1,16 +1,7 @@
 Listral sparam: S-parameters 10 MHz to 20 GHz, 50 ohm ports, stability factor mu
-* Two-port S-parameters from four .ac runs: port 1 driven (10 MHz..5 GHz at 50 points
-* a decade, 5..20 GHz at 200 points a decade, the fine grid for narrow dips of mu),
-* then port 2 driven on the same grids.  Each port is an EMF of 2 V behind 50 ohm,
-* so the incident wave is 1 and S11 = V(p1) - 1, S21 = V(p2) (and the same from port 2).
-* Reference planes: the outer sides of the coupling capacitors.
-* The bands meet at 10^9.7 Hz = 5.012 GHz, so the low band steps by exactly
-* 10^(1/50) from 10 MHz and 100 MHz is its point 50.
-* Figures: s21_100m_db; flat_3g_db and flat_4g_db, the largest |S21(f) - S21(100 MHz)|
-* in dB from 10 MHz to 3 GHz and to 4 GHz; s11_max_db and s22_max_db, the largest
-* from 10 MHz to 3 GHz; mu_min, the least Edwards-Sinsky
-* mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21,
-* over both bands.  Data for benches/plot_sparam.py: sparam_lo.dat, sparam_hi.dat.
+* each port is a 2 V EMF behind 50 ohm, so the incident wave is 1: S11 = V(p1) - 1, S21 = V(p2)
+* the bands meet at 10^9.7 Hz so that 100 MHz is point 50 of the low band
+* 200 points a decade above 5 GHz so that narrow dips of mu are not stepped over
 .include cells/listral.spice
 .include benches/lib/passives.spice
 
