@@ -1,0 +1,79 @@
+Listral bias_mm: the cells' current and one fast-charge release, short enough for mismatch runs
+.include cells/listral.spice
+
+* supply; a 20 ns PD pulse, then fc for 80 ns as the sequencer makes it, 50 ps edges
+Vdd vdd 0 {vdd}
+Vpds pds 0 pulse(0 {vdd} 2n 50p 50p 20n 1)
+Rpd pds pd 100
+Vfcs fcs 0 pulse(0 {vdd} 22n 50p 50p 80n 1)
+Rfc fcs fc 100
+
+* bias blocks
+Xref vdd 0 pd iref bias_ref
+Xmir vdd 0 pd fc iref vgt vcas bias_mirror
+
+* a bench switch empties vcas during the PD pulse, as a long power-down would
+Vdis dis 0 pulse(0 {vdd} 3n 50p 50p 18n 1)
+XMdis vcas dis 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* VGT decap and gate termination; four cells with their drains on a probe
+Cgt vgt 0 10n
+Rgt vgt gl 50
+Vdc dcell 0 {vdd}
+Vicell dcell dl 0
+Xc1 gl dl vcas 0 da_cell
+Xc2 gl dl vcas 0 da_cell
+Xc3 gl dl vcas 0 da_cell
+Xc4 gl dl vcas 0 da_cell
+
+.control
+set num_threads=1
+save v(vcas) v(fc) i(Vicell)
+tran 0.1n 300n 0 0.1n
+
+* uniform 0.1 ns grid, figures from index ranges (no .meas lines to leak)
+linearize v(vcas) v(fc) i(Vicell)
+let n = length(time)
+let okn = n ge 3001
+if okn < 0.5
+  echo "ERROR: bias_mm bench: the run stopped early"
+  quit 1
+end
+let vc = v(vcas)
+let ic = i(Vicell) * 1e3
+
+* final values over 250..300 ns, whose halves agree within 0.2 %
+let vfin = mean(vc[2500,3000])
+let vlate = mean(vc[2750,3000])
+let ifin = mean(ic[2500,3000])
+let ilate = mean(ic[2750,3000])
+let oks = (abs(vlate / vfin - 1) lt 0.002) * (abs(ilate / ifin - 1) lt 0.002) * (vfin gt 0.5)
+
+* fc release: the last sample with fc above half the supply
+let vf = v(fc)
+let fhalf = vecmax(vf) / 2
+let fchi = vf gt fhalf
+let tfc = fchi * time
+let tfcf = vecmax(tfc)
+let okf = (tfcf gt 50e-9) * (tfcf lt 120e-9)
+
+* vcas settling: the last sample after the release with vcas outside 2 %
+let verr = abs(vc - vfin) / vfin
+let late = (time gt tfcf) * (verr gt 0.02)
+let tlast = vecmax(late * time)
+let settle = 0
+if tlast > tfcf
+  let settle = (tlast - tfcf) * 1e9
+end
+
+let ok = oks * okf
+if ok < 0.5
+  echo "ERROR: bias_mm bench: no settled value or no fc release"
+  quit 1
+end
+echo "icells_ma = $&ifin"
+echo "vcas_v = $&vfin"
+echo "vcas_settle_ns = $&settle"
+quit 0
+.endc
+.end
