@@ -1,6 +1,8 @@
 # Listral: four-section distributed amplifier, SKY130 hard macro.
 #   make sim    the main job: the S-parameter bench at tt, its figures and docs/plots/sparam_tt.png
 #   make plots  sim, and the wake bench at tt with docs/plots/wake_tt.png
+#   make layout the drawn cells in build/layout (GDS and the merged extraction of da_cell)
+#   make layout-plots  doc/plots/da_cell.png and doc/plots/da_term.png from the built GDS
 #   make test   sets up what it needs, runs the tests, the whole sign-off, and prints signoff/pending
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -10,8 +12,11 @@ PY      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 CONFIG  := signoff/listral.toml
+CONFIGS := $(CONFIG) signoff/da_cell.toml signoff/da_term.toml
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim plots test setup rtl pytest signoff pending clean
+.PHONY: all sim plots test setup rtl layout layout-plots pytest signoff pending clean
 
 all: sim
 
@@ -29,6 +34,23 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The drawn cells. Magic writes each finger of da_cell as a transistor, so the simulated
+# netlist is Magic's extraction with the fingers merged (signoff/da_cell.toml names it).
+layout: build/layout/da_cell.gds build/layout/da_term.gds build/layout/da_cell.merged.spice
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	grep -q "^drc: 0 errors" build/layout/$*.log || (grep "^drc" build/layout/$*.log; exit 1)
+
+build/layout/da_cell.merged.spice: build/layout/da_cell.gds cells/da_cell.spice layout/merge_fingers.py $(VENV)/.done
+	signoff extract signoff/da_cell.toml da_cell -D merged= --to build/layout/magic
+	$(PY) layout/merge_fingers.py build/layout/magic/da_cell.spice cells/da_cell.spice $@
+
+layout-plots: build/layout/da_cell.gds build/layout/da_term.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/da_cell.gds doc/plots/da_cell.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/da_term.gds doc/plots/da_term.png
+
 sim: setup
 	signoff sim $(CONFIG) sparam --corner tt --samples 0
 	$(PY) benches/plot_sparam.py build/signoff/listral.sim.sparam/spec/sparam/tt docs/plots/sparam_tt.png
@@ -41,8 +63,8 @@ plots: sim
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+signoff: setup layout
+	for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
 	@echo "signoff/pending (unmet figures and parts not built yet):"

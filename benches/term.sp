@@ -1,6 +1,5 @@
 Listral term: return loss of one da_term against 50 ohm
-* a is fed from a 50 ohm port and b sits at the supply, AC-grounded as the VGT and VDT
-* decaps hold it. Both ends share the DC level, so no current flows in the resistors.
+* b sits at the supply as the VGT and VDT decaps hold it, and a at the same DC level
 .include cells/da_term.spice
 
 Vb b 0 {vdd}

@@ -1,37 +1,10 @@
 #!/usr/bin/env python3
-"""Re(Y11) of one Listral gain cell, simulated with ngspice and against the formula
+"""Re(Y11) of one Listral gain cell, simulated with ngspice and against Y11 = 1/Zin,
+Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs), Zs = Rs || Csrc.
 
-    Y11 = 1 / Zin
-    Zin = Rg + Zs + (1 + gm*Zs) / (j*w*Cgs)
-    Zs  = Rs || Csrc = 1 / (1/Rs + j*w*Csrc)
-
-valid well below fT. Csrc is every capacitance from M1's source node s to ground: the
-MIM Cs plus M1's source junction, the resistor and MIM plates and the wiring. The design
-budget is x = gm*Rs*Csrc/Cgs (Re(Zin) = Rg + Rs*(1 - x)/(1 + (w*Rs*Csrc)^2)); at x = 1 the
-input resistance crosses zero.
-
-"With Cs" is the netlist as written. "Without Cs" is a copy of it, written by this script,
-with the Cs element's line removed (element CS in a small-signal netlist, the MIM
-instance XCS in cells/da_cell.spice): everything else on node s, M1's junction among it,
-stays.
-
-Two modes:
-
-  small  a small-signal netlist (tests/cases/y11_*.spice) of known elements: RG, CGS, the
-         VCCS GM, RS, CS and optionally CJ (a fixed capacitance on s that stays without
-         Cs, as M1's junction does). The script simulates Y11 with ngspice .ac, reads the
-         element values from the same netlist, evaluates the formula, and exits 1 naming
-         the first frequency where the two differ by more than --tol.
-
-  cell   the real cell (cells/da_cell.spice) with the kit's models at one corner (tt by
-         default): a .dc sweep finds the gate voltage for Id, the .op gives gm, Cgs (the
-         intrinsic cgs plus the overlap cgso) and M1's source junction capbs, an .ac run on
-         a copy of the cell reduced to its passives gives the rest of Csrc, and the formula
-         gives Re(Y11) with and without Cs. The transistor's own .ac Re(Y11) is printed
-         beside it for reference (it also carries Cgd, Cgb, gmbs and gds, which the formula
-         leaves out).
-
-Every run works in a fresh temporary folder, removed afterwards unless --keep names one.
+Csrc is every capacitance from M1's source node s to ground, so "without Cs" removes the MIM
+alone and M1's junction stays. On an extracted cell, Csrc is the schematic's plus the
+difference that a zero-bias .ac of the two netlists finds on s.
 """
 import argparse
 import os
@@ -53,7 +26,7 @@ class Y11Error(Exception):
     """A failure with a message for the user: exit status 1."""
 
 
-# ---- the formula -------------------------------------------------------------------
+# the formula
 
 def y11_formula(f, gm, cgs, rs, csrc, rg=0.0):
     """Y11 = 1/Zin with Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs) and Zs = Rs || Csrc."""
@@ -68,7 +41,7 @@ def x_budget(gm, rs, csrc, cgs):
     return gm * rs * csrc / cgs
 
 
-# ---- netlists ----------------------------------------------------------------------------
+# netlists
 
 def spice_number(text):
     """A SPICE value such as 128f, 14.4, 50m or 1meg."""
@@ -121,7 +94,7 @@ def small_values(text, path):
     return values
 
 
-# ---- ngspice -----------------------------------------------------------------------------
+# ngspice
 
 def ngspice(folder, name, deck):
     """Run one deck in batch mode in FOLDER; return its output, or raise on an error."""
@@ -154,7 +127,7 @@ def ac_lines(freqs, probes):
     return "".join(f"ac lin 1 {f:.6g} {f:.6g}\nprint {' '.join(f'i({p})' for p in probes)}\n" for f in freqs)
 
 
-# ---- mode small ----------------------------------------------------------------------------
+# mode small
 
 def simulate_small(folder, name, netlist, freqs):
     """Y11 of a small-signal netlist (nodes g, d, vss as ports): source at g, d and vss grounded."""
@@ -192,7 +165,7 @@ def run_small(args, folder):
     print(f"PASS: simulated Re(Y11) matches the formula within {args.tol*100:g} % with and without Cs")
 
 
-# ---- mode cell ------------------------------------------------------------------------------
+# mode cell
 
 def corner_table(limits):
     """The corners of the locked limits file: name -> process, vdd, temp, res, cap."""
@@ -251,22 +224,48 @@ def passive_copy(text, path):
     return "\n".join(keep)
 
 
+def with_ports(text, path, extra):
+    """The da_cell subcircuit with more of its inner nodes brought out as ports."""
+    lines, found = text.split("\n"), 0
+    for i, line in enumerate(lines):
+        if re.match(r"\.subckt\s+da_cell\b", line, re.I):
+            lines[i], found = line.rstrip() + " " + " ".join(extra), found + 1
+    if found != 1:
+        raise Y11Error(f"{path}: expected one '.subckt da_cell' line, found {found}")
+    return "\n".join(lines)
+
+
+def source_capacitance(folder, name, header, netlist, path, f_probe=1e9):
+    """All capacitance from s to ground at zero bias: every port, the gates and node x grounded."""
+    out = ngspice(folder, name, f"* capacitance on s\n{header}\n{with_ports(netlist, path, ['s', 'x'])}\n"
+                  f"Xc 0 0 0 0 sp 0 da_cell\nvp sp 0 dc 0 ac 1\n.control\nset numdgt=10\n{ac_lines([f_probe], ['vp'])}.endc\n.end\n")
+    return -ac_currents(out, ["vp"], 1)["vp"][0].imag / (2 * np.pi * f_probe)
+
+
+def cell_netlist(path):
+    """A netlist that holds the da_cell subcircuit, among others (the header of a sign-off run)."""
+    text = read_netlist(path, "cell netlist")
+    if not re.search(r"^\.subckt\s+da_cell\b", text, re.M | re.I):
+        raise Y11Error(f"{path}: no '.subckt da_cell' in it")
+    return text
+
+
 def run_cell(args, folder):
     path = Path(args.netlist)
-    text = read_netlist(path, "cell netlist")
+    text = cell_netlist(path)
     corners = corner_table(args.limits)
     if args.corner not in corners:
         raise Y11Error(f"unknown corner {args.corner}; the limits file has {', '.join(corners)}")
     corner = corners[args.corner]
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER", args.corner) != args.corner:
         raise Y11Error(f"$SIGNOFF_HEADER holds corner {os.environ['SIGNOFF_CORNER']}, not --corner {args.corner}")
-    vdd = args.vdd if args.vdd is not None else corner["vdd"]
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
     header = kit_header(corner)
     m1 = m1_name(text)
     no_cs = without_element(text, "XCS", path)
     bias = f"vd d 0 {vdd}\nvc vcas 0 {args.vcas}\n"
 
-    # Gate voltage for the drain current: a .dc sweep, interpolated.
+    # gate voltage for the drain current
     out = ngspice(folder, "find_vg", f"* vg for Id\n{header}\n{text}\nXc g d vcas 0 da_cell\nvg g 0 0.9\n{bias}"
                   f".control\ndc vg 0.5 1.6 0.002\nwrdata vg_sweep.txt -i(vd)\n.endc\n.end\n")
     sweep = np.loadtxt(folder / "vg_sweep.txt")
@@ -275,7 +274,7 @@ def run_cell(args, folder):
         raise Y11Error(f"Id {args.id*1e3:g} mA not reached for vg 0.5 to 1.6 V (at most {id_axis.max()*1e3:.2f} mA)")
     vg = float(np.interp(args.id, id_axis, vg_axis))
 
-    # Operating point: gm, Cgs, the source junction and Rs = v(s)/Id.
+    # operating point
     names = ["id", "gm", "gmbs", "gds", "cgs", "cgso", "capbs", "vds", "vdsat"]
     out = ngspice(folder, "op", f"* operating point\n{header}\n{text}\nXc g d vcas 0 da_cell\nvg g 0 {vg}\n{bias}"
                   f".control\nset numdgt=10\nop\nprint v(xc.s) v(xc.x) " + " ".join(f"@{m1}[{n}]" for n in names) +
@@ -289,7 +288,7 @@ def run_cell(args, folder):
     gm, cgs, junction = op["gm"], -op["cgs"] + op["cgso"], op["capbs"]
     rs = op["v(xc.s)"] / op["id"]
 
-    # Passive capacitance on s (Cs, resistor plates, wiring): .ac on the cell without its MOSFETs.
+    # passive capacitance on s
     f_probe = 1e9
     passive = {}
     for label, netlist in (("with Cs", text), ("without Cs", no_cs)):
@@ -299,7 +298,7 @@ def run_cell(args, folder):
         passive[label] = -ac_currents(out, ["vp"], 1)["vp"][0].imag / (2 * np.pi * f_probe)
     csrc = {label: junction + c for label, c in passive.items()}
 
-    # The transistor's own Y11, with and without Cs, for reference.
+    # the transistor's own Y11, for reference
     freqs = np.array(args.freq) * 1e9
     sim = {}
     for label, netlist in (("with Cs", text), ("without Cs", no_cs)):
@@ -308,24 +307,49 @@ def run_cell(args, folder):
                       f".control\nset numdgt=10\n{ac_lines(freqs, ['vg'])}.endc\n.end\n")
         sim[label] = -np.array(ac_currents(out, ["vg"], len(freqs))["vg"])
 
-    print(f"cell {path} at {args.corner} ({corner['process']}, {vdd} V, {corner['temp']} C): "
-          f"Id {op['id']*1e3:.3f} mA at vg {vg:.4f} V, vcas {args.vcas} V")
-    print(f"M1: gm {gm*1e3:.2f} mS, gmbs {op['gmbs']*1e3:.2f} mS, gds {op['gds']*1e3:.2f} mS, "
-          f"Cgs {cgs*1e15:.1f} fF (cgs {-op['cgs']*1e15:.1f} + overlap {op['cgso']*1e15:.1f}), "
-          f"Vds {op['vds']:.3f} V, Vdsat {op['vdsat']:.3f} V, v(x) {op['v(xc.x)']:.3f} V")
-    print(f"Rs = v(s)/Id = {rs:.3f} ohm, gm*Rs = {gm*rs:.3f}")
-    print(f"source node: junction {junction*1e15:.1f} fF, passives with Cs {passive['with Cs']*1e15:.1f} fF, "
-          f"without Cs {passive['without Cs']*1e15:.1f} fF (so Cs = {(passive['with Cs']-passive['without Cs'])*1e15:.1f} fF)")
+    report = [f"cell {path} at {args.corner} ({corner['process']}, {vdd} V, {corner['temp']} C): "
+              f"Id {op['id']*1e3:.3f} mA at vg {vg:.4f} V, vcas {args.vcas} V",
+              f"M1: gm {gm*1e3:.2f} mS, gmbs {op['gmbs']*1e3:.2f} mS, gds {op['gds']*1e3:.2f} mS, "
+              f"Cgs {cgs*1e15:.1f} fF (cgs {-op['cgs']*1e15:.1f} + overlap {op['cgso']*1e15:.1f}), "
+              f"Vds {op['vds']:.3f} V, Vdsat {op['vdsat']:.3f} V, v(x) {op['v(xc.x)']:.3f} V",
+              f"Rs from v(s)/Id {rs:.3f} ohm, gm*Rs {gm*rs:.3f}",
+              f"source node: junction {junction*1e15:.1f} fF, passives with Cs {passive['with Cs']*1e15:.1f} fF, "
+              f"without Cs {passive['without Cs']*1e15:.1f} fF (so Cs is {(passive['with Cs']-passive['without Cs'])*1e15:.1f} fF)"]
     for label in csrc:
-        print(f"{label}: Csrc {csrc[label]*1e15:.1f} fF, x = gm*Rs*Csrc/Cgs = {x_budget(gm, rs, csrc[label], cgs):.3f}")
-    print(f"{'f':>8} {'formula with Cs':>16} {'without Cs':>11} {'simulated with Cs':>18} {'without Cs':>11}   Re(Y11), uS")
+        report.append(f"{label}: Csrc {csrc[label]*1e15:.1f} fF, x = gm*Rs*Csrc/Cgs = {x_budget(gm, rs, csrc[label], cgs):.3f}")
+    report.append(f"{'f':>8} {'formula with Cs':>16} {'without Cs':>11} {'simulated with Cs':>18} {'without Cs':>11}   Re(Y11), uS")
     for k, f in enumerate(freqs):
         row = [y11_formula(f, gm, cgs, rs, csrc[label], args.rg).real for label in csrc]
         row += [sim[label][k].real for label in csrc]
-        print(f"{f/1e9:6.2f} G " + " ".join(f"{v*1e6:{w}.3f}" for v, w in zip(row, (16, 11, 18, 11))))
+        report.append(f"{f/1e9:6.2f} G " + " ".join(f"{v*1e6:{w}.3f}" for v, w in zip(row, (16, 11, 18, 11))))
+
+    if args.extracted:
+        drawn_path = Path(args.extracted)
+        drawn = cell_netlist(drawn_path)
+        on_schematic = source_capacitance(folder, "s_schematic", header, text, path)
+        on_drawn = source_capacitance(folder, "s_extracted", header, drawn, drawn_path)
+        wiring = on_drawn - on_schematic
+        if not -5e-15 < wiring < 200e-15:
+            raise Y11Error(f"{drawn_path}: the extracted cell differs from the schematic by {wiring*1e15:.1f} fF on s, "
+                           "which is no wiring; is it the same cell?")
+        drawn_csrc = csrc["with Cs"] + wiring
+        x_drawn = x_budget(gm, rs, drawn_csrc, cgs)
+        report.append(f"extracted {drawn_path}: s carries {on_drawn*1e15:.1f} fF at zero bias against "
+                      f"{on_schematic*1e15:.1f} fF on the schematic, so Csrc {drawn_csrc*1e15:.1f} fF and x = {x_drawn:.3f}")
+        figures = {"x": x_drawn, "csrc_ff": drawn_csrc * 1e15, "wiring_ff": wiring * 1e15,
+                   "x_schematic": x_budget(gm, rs, csrc["with Cs"], cgs)}
+    else:
+        figures = {"x": x_budget(gm, rs, csrc["with Cs"], cgs), "csrc_ff": csrc["with Cs"] * 1e15}
+
+    if args.figures:
+        # sign-off reads every 'name = number' line, so the report goes out with a prefix
+        print("\n".join(f"y11: {line}" for line in report))
+        print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    else:
+        print("\n".join(report))
 
 
-# ---- command line -----------------------------------------------------------------------------
+# command line
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0], formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -346,6 +370,8 @@ def main(argv=None):
     cell.add_argument("--vcas", type=float, default=1.45, help="cascode gate voltage (default 1.45 V)")
     cell.add_argument("--id", type=float, default=9e-3, help="drain current in A that sets vg (default 9e-3)")
     cell.add_argument("--rg", type=float, default=0.0, help="gate resistance in ohm for the formula (schematic: 0)")
+    cell.add_argument("--extracted", metavar="NETLIST", help="an extracted da_cell, judged by its extra capacitance on s")
+    cell.add_argument("--figures", action="store_true", help="print x and Csrc as 'name = number' lines for sign-off")
     args = parser.parse_args(argv)
     if args.freq is None:
         args.freq = [0.5, 1, 2, 3] if args.mode == "small" else [0.1, 1, 2, 3, 4]
