@@ -1,8 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/da_cell.tcl
 
-# line pads and the source capacitor Cs, as in cells/da_cell.spice
-set gate_pad 4.7
-set drain_pad 4.6
+# gate pad and the source capacitor Cs, as in cells/da_cell.spice
+set gate_pad 4.35
 set source_cap 2.8
 
 set pitch 0.44
@@ -73,9 +72,9 @@ place sky130_fd_pr__cap_mim_m3_1 XCS $cs_x $cs_y 0 w $source_cap l $source_cap
 set pg_x -18.2
 set pg_y 0.2
 place sky130_fd_pr__cap_mim_m3_1 XPG $pg_x $pg_y 1 w $gate_pad l $gate_pad
-set pd_x 27.0
-set pd_y [expr {$y_m2 + 0.3}]
-place sky130_fd_pr__cap_mim_m3_1 XPD $pd_x $pd_y 0 w $drain_pad l $drain_pad
+set pad_x 26.0
+set pad_y 5.6
+place sky130_fd_pr__nfet_01v8 XPD $pad_x $pad_y 0 w 3 l 0.5 nf 3 guard 1 viagl 0 viagr 100
 set cd_y 22.4
 place sky130_fd_pr__cap_mim_m3_1 XCD0 -15.1 $cd_y 1 w 25 l 25
 place sky130_fd_pr__cap_mim_m3_1 XCD1 15.1 $cd_y 0 w 25 l 25
@@ -210,10 +209,22 @@ stack {via1 via2 via3} [expr {$g_stack - 0.3}] -0.3 [expr {$g_stack + 0.3}] 0.3
 set plate [mim_plate $pg_x $pg_y $gate_pad 1]
 rect metal4 [expr {[lindex $plate 2] - 0.5}] -0.3 [expr {$g_stack + 0.3}] 0.3
 
-# d: via3 from the drain bar to the drain pad
-set plate [mim_plate $pd_x $pd_y $drain_pad 0]
-via via3 [expr {$m2_edge - 0.6}] [expr {$pd_y - 0.4}] [expr {$m2_edge - 0.1}] [expr {$pd_y + 0.4}]
-rect metal4 [expr {$m2_edge - 0.6}] [expr {$pd_y - 0.4}] [expr {[lindex $plate 0] + 0.5}] [expr {$pd_y + 0.4}]
+# drain pad: gate bars joined round the left side, metal2 from the drain bar
+set loop [expr {$pad_x - 2.3}]
+set link_y [expr {$d_top - 0.8}]
+foreach side {1 -1} {
+    set y1 [expr {$pad_y + $side * 1.66}]
+    set y2 [expr {$pad_y + $side * 1.89}]
+    rect metal1 $loop [expr {min($y1, $y2)}] [expr {$pad_x + 1.02}] [expr {max($y1, $y2)}]
+}
+rect metal1 $loop [expr {$pad_y - 1.89}] [expr {$loop + 0.44}] [expr {$link_y + 0.71}]
+via via1 [expr {$loop + 0.09}] [expr {$link_y + 0.09}] [expr {$loop + 0.35}] [expr {$link_y + 0.71}]
+rect metal2 $m2_edge $link_y [expr {$loop + 0.44}] [expr {$link_y + 0.8}]
+
+# drain pad channel and ring to vss: metal1 across the fingers, stack onto the right column
+rect metal1 [expr {$pad_x - 1.3}] [expr {$pad_y - 0.3}] [expr {$pad_x + 1.87}] [expr {$pad_y + 0.3}]
+rect metal1 [expr {$pad_x + 1.64}] [expr {$pad_y - 0.3}] 30.89 [expr {$pad_y + 0.3}]
+stack {via1 via2} 30.2 [expr {$pad_y - 0.21}] 30.8 [expr {$pad_y + 0.21}]
 
 # vcas: left column up, across under the decaps, stack to their joined top plates
 set run_y [expr {$d_top + 0.55}]
