@@ -1,9 +1,9 @@
 .subckt da_core rfin rfout vgt vdt vcas vss g2 d3
 * g2 and d3 are ports only so that the ring-down bench can kick the lines there, since
 * ngspice cannot drive a node inside an instance
-* constant-k sections of 50 ohm: lsec = 50^2 x 202 fF, the cell's section with its pads at tt;
-* the cut-off 1/(pi*sqrt(lsec*csec)) is 31 GHz at ss_hot (211 fF)
-.param lsec = 505p
+* constant-k sections of 50 ohm: lsec = 50^2 x 224 fF, the extracted cell's section with its
+* pads at tt; the cut-off 1/(pi*sqrt(lsec*csec)) is 27.7 GHz at ss_hot (235 fF)
+.param lsec = 560p
 
 * gate line
 XLg0 rfin g1 line_coil l={lsec/2}

@@ -4,6 +4,63 @@ Each design failure met, with its cause and fix, newest last. Figures name the r
 made them; "tt" means `signoff sim signoff/listral.toml BENCH --corner tt` unless a
 plain-ngspice deck is named.
 
+## Sizing
+
+### Gain cell
+
+M1 is 150/0.15 um in 50 fingers of 3 um. It gives gm = 52 mS at 9 mA (tt). With Rs =
+14.4 ohm the effective transconductance is gm/(1 + gds/gm2 + (gm + gmbs + gds)*Rs) =
+25.7 mS at 100 MHz, because body effect (gmbs about 8 mS) and gds (7 mS at a Vds of
+0.4 V) degenerate as much as Rs does. The drain takes the 26 outer diffusion strips and the
+source the 25 inner ones, so that the smaller junction sits on node s, where it acts as Cs.
+With both-end gate contacts the poly gate resistance, which the model leaves out, stays
+near 2 ohm.
+
+M2 is twice as wide (300/0.15 um, 100 fingers). Its Vdsat of about 0.11 V keeps the
+drain's saturation floor (v(x) + Vdsat2) near 0.65 V at tt and 0.58 V at ss_cold, so the
+drain line may sag by 1 V below VDD at wake-up. Its drain takes the 50 inner strips.
+
+Junction areas follow from nf fingers of width W/nf with every source or drain strip
+0.29 um long: area = strips*(W/nf)*0.29 and perimeter = strips*2*(W/nf + 0.29) (permod = 1).
+
+Rs is seven res_high_po segments in parallel, each w = 5.73 um (the kit's widest fixed
+width, with the least head resistance per um) and l = 0.5 um (the kit's least length, with
+the least plate capacitance on node s). One segment is 58.8 ohm of heads plus 42.4 ohm of
+body, and seven give 14.46 ohm. The 9 mA over 40.1 um of width is 0.22 mA/um, inside the
+model's 0.5 mA/um. The termination uses the same poly, so the gain follows a ratio of two
+res_high_po values over corners.
+
+Cs is a 2.8 x 2.8 um MIM (17.4 fF at tt, 20.7 fF with cap high). M1's source junction
+(60 fF at tt, 67 to 69 fF at ss) already cancels most of the degeneration loss, so Cs is
+the largest MIM that keeps x = gm*Rs*Csrc/Cgs at most 0.7 at every corner: x = 0.52 at
+tt, 0.68 at ss_cold, 0.57 at ss_hot, 0.45 at ff_cold and 0.41 at ff_hot on the schematic
+(`python3 model/y11.py cell`).
+
+The local vcas decap is two 25 x 25 um MIMs, 2.5 pF at tt: 0.6 ohm at 100 MHz, and small
+enough that the four cells' 10 pF charge within the wake-up window.
+
+### Termination
+
+da_term is 13 res_high_po segments of w = 5.73 um and l = 10.2 um in parallel. One
+segment is 58.8 ohm of heads plus 325*(l + 0.247)/5.73 ohm of body, 650.5 ohm at 27 C, and
+13 give 50.04 ohm at tt (55.3 ss_cold, 58.5 ss_hot, 41.7 ff_cold, 44.1 ff_hot). The 36 mA
+that the four cells can step into a line at wake-up needs at least 72 um of width at the
+kit's 0.5 mA/um, and 13 segments give 74.5 um. In DC the gate termination carries only gate
+leakage and the drain termination sits between two nodes at VDD.
+
+### Bench passives
+
+The line coil's loss is a series resistance for Q = 10 at 2 GHz (0.52 ohm for 415 pH),
+held constant with frequency, so it understates the loss above 2 GHz, the worse case for
+stability and ring-down, and overstates the drain line's DC drop (32 mV to D1 at 30 mA).
+The choke is 1.5 uH (omega*L = 94 ohm at 10 MHz, 3.8 times the 25 ohm that the drain line
+sees), with 1 ohm of winding resistance (36 mV and 1.3 mW at 36 mA), 2 kohm of parallel
+loss (80 times the 25 ohm node, under 0.1 dB) and 50 fF of winding capacitance
+(self-resonance 580 MHz, 1 kohm at 3 GHz). Coupling capacitors and termination decaps are
+10 nF with 0.1 ohm and 0.1 nH (1.6 ohm at 10 MHz, 1.9 ohm at 3 GHz). At PD rise,
+Lch*dI/dt at most 0.06 V asks the cells' 36 mA to fall over at least 0.9 us if the fall is
+linear.
+
 ## da_cell and da_term (first cut)
 
 1. **Gain too low with the planned Rs of 20 ohm.** gm_eff came out 20.8 mS at tt and 15.4 mS
