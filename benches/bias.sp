@@ -10,12 +10,12 @@ Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Vpd pd 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
 Vrst rstn 0 {vdd}
-Xw clk rstn pd fc vdd 0 wake_seq_a
+Xw clk rstn pd fc initq vdd 0 wake_seq_a
 
 * copy A
-Xref vdd 0 pd irefa bias_ref
+Xref vdd 0 pd 0 irefa bias_ref
 Viref irefa irefm 0
-Xmir vdd 0 pd fc irefm vgt vcas bias_mirror
+Xmir vdd 0 pd fc 0 irefm vgt vcas bias_mirror
 * bench decap on VGT and the gate termination to the line side
 Cgt vgt 0 3n
 Rgt vgt gl 50
@@ -28,8 +28,8 @@ Xc4 gl dl vcas 0 da_cell
 
 * copy B: PD held high from the operating point on
 Vddb vddb 0 {vdd}
-Xrefb vddb 0 vddb irefb bias_ref
-Xmirb vddb 0 vddb 0 irefb vgtb vcasb bias_mirror
+Xrefb vddb 0 vddb 0 irefb bias_ref
+Xmirb vddb 0 vddb 0 0 irefb vgtb vcasb bias_mirror
 Cgtb vgtb 0 3n
 Rgtb vgtb glb 50
 Xd1 glb vddb vcasb 0 da_cell

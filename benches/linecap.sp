@@ -8,8 +8,8 @@ Listral linecap: the capacitance that one cell puts on each line, at 1 GHz
 .include cells/listral.spice
 
 Vdd vdd 0 {vdd}
-Xref vdd 0 0 iref bias_ref
-Xmir vdd 0 0 0 iref vg vcas bias_mirror
+Xref vdd 0 0 0 iref bias_ref
+Xmir vdd 0 0 0 0 iref vg vcas bias_mirror
 Cvg vg 0 10n
 Vg g vg dc 0 ac 1
 Vd d vdd dc 0 ac 0

@@ -32,7 +32,7 @@ R2 p2 0 50 noisy=0
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
 
 * isolated checks, driven by Vchk through noiseless transconductors
 Vchk cin 0 dc 0 ac 1

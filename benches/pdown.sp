@@ -26,8 +26,8 @@ XDd vdt 0 decap
 Vpd pd 0 pwl(0 0 1u 0 1.0001u {vdd})
 Vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 Vrst rstn 0 {vdd}
-Xseq clk rstn pd fc vdd 0 wake_seq_a
-Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+Xseq clk rstn pd fc initq vdd 0 wake_seq_a
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ R2 p2 0 50
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
 
 .control
 set num_threads=1

@@ -23,8 +23,8 @@ XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
 Xcore rfin rfout vgt vdt vcas 0 g2 d3 da_core
-Xref vdd 0 pd iref bias_ref
-Xmir vdd 0 pd fc iref vgt vcas bias_mirror
+Xref vdd 0 pd 0 iref bias_ref
+Xmir vdd 0 pd fc 0 iref vgt vcas bias_mirror
 * the kicks: current into the tap, 10 ps flat, 1 ps edges
 Ikg 0 g2 pulse(0 {kg} 0.5n 1p 1p 10p 1)
 Ikd 0 d3 pulse(0 {kd} 0.5n 1p 1p 10p 1)

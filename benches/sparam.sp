@@ -31,7 +31,7 @@ XLch vdd rfout choke
 * termination-node decaps
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
 
 .control
 set num_threads=1

@@ -1,35 +1,48 @@
-* bias_mirror: replica of one da_cell scaled 1:25 sets vg (gate-line DC) and a diode
-* stack sets vcas; power-down switches, a current-limited vcas pull-down, a fast-charge
-* path onto vcas, and a sub-microampere hold bias on vg.
-* iref (110 uA at tt from bias_ref) enters MN0. Currents at tt: MN1 branch 110 uA,
-* replica 395 uA (1/25 of a cell's 9.4 mA), vcas stack 3 x iref: 0.78 mA in all.
-* Off (PD high, ff_hot): 0.50 uA, of which the hold bias takes 0.44 uA.
-* PD high: vbp to vdd (every pfet source off), vcas stack opened, vg switch opened
-* (VGT keeps its charge, the hold bias keeps it near vg), vcas pulled down by MPD1-2, a
-* current sink (1/30 of iref) whose gate voltage was sampled on Ch at the PD edge.
-* fc high (PD low): a 5x copy of the vcas branch and stack drives vcas at the same
-* current density, so vcas charges fast and to the same voltage; the vg switch stays open
-* until fc falls, so VGT is never loaded by a bias that is still starting.
-.subckt bias_mirror vdd vss pd fc iref vg vcas
-* ---- logic (minimum-size CMOS: pdb, fcb, fce = !pd & fc, vge = !pd & !fc)
+.subckt bias_mirror vdd vss pd fc init iref vg vcas
+
+* logic, minimum-size gates
 XMI1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI2 pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3 fcb fc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI4 fcb fc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NOR(pd, fcb) = fce: series pfets twice as wide
+XMI9 initb init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI10 initb init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fce = nor(pd, fcb), series pfets twice as wide
 XMO1 o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO2 fce fcb o1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO3 fce pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMO4 fce fcb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI5 fceb fce vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI6 fceb fce vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NOR(pd, fc) = vge
+* vge = nor(pd, fc)
 XMO5 o2 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO6 vge fc o2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO7 vge pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMO8 vge fc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI7 vgeb vge vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI8 vgeb vge vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror ready
+* The vcas stacks close only once the pfet mirror carries current again. After a PD pulse
+* shorter than the turn-off vcas is still high, and stacks closed on a mirror that is
+* still starting would discharge it within nanoseconds and kick the drain line.
+* 1/25 of MP0, against the weak pull-down: rdy rises near half of the mirror's current
+XMPR rdy vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak pull-down, three 0.42/10 in series
+XMNR1 rdy vdd r1 vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR2 r1 vdd r2 vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR3 r2 vdd vss vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI11 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI12 rdyb rdy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI13 rdyq rdyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI14 rdyq rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fcs = nor(fceb, rdyb) closes the fast-charge stack; MP3's gate switch does not wait for
+* rdy, because connecting its gate would pull vbp up and reopen rdy
+XMO11 o4 fceb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO12 fcs rdyb o4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO13 fcs fceb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO14 fcs rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ---- current mirrors
 * MN0: iref diode, 20 fingers of 1/1, so that each MPD finger is an exact copy of one of them
 XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
@@ -51,50 +64,97 @@ XM2R vgi vcas xr vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd
 * RSR: 25 x Rs = 361.5 ohm: one res_high_po of the cell's length 0.5 um; w = 1.54 um gives
 * head 204 + body 158 ohm (head share 56 %, the cell's 58 %)
 XRSR sr vss vss sky130_fd_pr__res_high_po w=1.54 l=0.5
-* vg switch: transmission gate, closed when PD and fc are low; 2/0.5 and 4/0.5: its load is
-* leakage only, L = 0.5 um keeps its off leakage into VGT low
+
+* vg switch
+* L = 0.5 um keeps its off leakage into VGT low; it carries leakage only
 XMTN vg vge vgi vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTP vg vgeb vgi vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---- vcas: two stacked lvt nfet diodes, 36/0.5 each (about 0.72 V each): vcas 1.45 V at tt
 XMD1 vcas vcas m1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 XMD2 m1 m1 m2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 * MSW: stack switch, opens at PD; wide enough for a few mV
-XMSW m2 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMSW m2 rdyq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * CV: 5 pF MIM on vcas, added to the cells' local decaps
 XCV vcas vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-* ---- fast charge (fc): MP3 = 5 x MP2 (1.4 mA) into a 5 x stack on vcas: same current density,
-* so the same voltage at a fifth of the impedance; 1.4 mA charges the 17 pF of vcas in 20 ns
+
+* fast charge
+* five times MP2 into a stack five times MD1 and MD2, so vcas charges at the same voltage
 XMP3 vcas vbpf vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=375 nf=75 ad=55.1 as=55.1 pd=402 ps=402
-* MTFN, MTFP: gate switch of MP3 onto vbp while fce; MUF holds MP3 off otherwise
+* gate switch of MP3, minimum length for speed; MUF holds MP3 off
 XMTFN vbpf fce vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTFP vbpf fceb vbp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUF vbpf fce vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MDF1, MDF2: 5 x MD1, MD2; MSWF: 5 x MSW, closed while fce
 XMDF1 vcas vcas f1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=180 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4
 XMDF2 f1 f1 f2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=180 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4
-XMSWF f2 fce vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* ---- PD vcas pull-down: MPD1-3 in series, each 2/1 (two fingers' worth of MN0's 1/1: 1/30 of
-* iref, 3.6 uA at tt); their gate keeps the on-state voltage of MN0 on Ch (MSS opens at PD), so
-* the pull-down is a current limit on the 17 pF of vcas. Sized between two bounds: fast enough
-* that the tone is under 10 % of its on amplitude 1.8 us after PD rises (the wake bench's
-* power-down window; 3.6 % at tt), slow enough that the PD-entry kick Lch*dI/dt keeps the drain
-* under 1.95 V (steepest fall 28.9 mA/us at tt, 48.3 at ff_hot, 54.1 at ff_cold in the bias
-* bench; the pdown bench's drain peaks 1.829 V at tt, 1.940 V at ff_hot, 1.955 V at ff_cold,
-* over by 5 mV there). The first cut, 1/60, left 23.5 % of the tone at tt. The ss corners
-* still fall too slowly for the window, and ff_cold kicks too high (see signoff/pending).
-* MSS: minimum sampling switch (least charge injection into Ch); Ch: 0.5 pF MIM holds the
-* gate for the whole fall (pA leakage)
-XMSS vnh pdb iref vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* five times MSW
+XMSWF f2 fcs vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+
+* pd pull-down of vcas
+* The sink copies a current set by vcas and a poly resistor, not iref, because iref follows
+* the cells' current over the corners and the fall must not.
+* 9 uA at tt from vcas, a 1 % load on the stack
+XRC vcas rc vss sky130_fd_pr__res_high_po w=0.69 l=150
+* three 5/1 in series, 2.5 times the sink's width
+XMNC1 rc rc nc1 vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNC2 nc1 rc nc2 vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNC3 nc2 rc nc3 vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* opens the branch in power-down, after MSS has opened; a few mV at 10 uA
+XMNCS nc3 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum size for the least charge injection into CH
+XMSS vnh pdb rc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.5 pF holds the sink's gate for far longer than the fall
 XCH vnh vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* sink, three 2/1 in series: 3.7 uA at tt, 26 mA/us of cell current at ff_cold
 XMPD1 pdn vnh pdm vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD2 pdm vnh pdq vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD3 pdq vnh vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MPS: connects the sink to vcas while PD is high
+* sink switch, a few mV at 4 uA
 XMPS vcas pd pdn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MWK, MWK2: weak DC pull-down (two 0.42/10 in series, under 1 uA at 1.45 V) so vcas is at 0
-* after a power-up with PD high, when Ch holds nothing
-XMWK vcas pd wk vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWK2 wk pd vss vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcas keeper
+* MWK holds vcas at 0 once it is under a threshold, and after a power-up with PD high, when
+* CH holds nothing. Its gate waits for vcas to fall, because a keeper on from the PD edge
+* would pull harder than the sink at the fast corners.
+* weak pull-up, L = 10 um, so MKN wins while vcas is above a threshold
+XMKP1 kp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP2 kg vcas kp vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN kg vcas vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, holds kg low with PD low
+XMKR kg pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tens of uA below 0.5 V, far more than the leakage into vcas
+XMWK vcas kg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-up path
+* While init is high a replica eight times wider, on a mirror and a cascode bias of its own,
+* drives vgi and a wide switch closes onto vg, whatever pd says. Both run at the replica's
+* current density, so vg is unchanged when init falls.
+* copy of iref, as MN1
+XMNI ni iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+* drain-side switch, so that MNI's source stays at vss
+XMNIS pi init ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet diode, as MP0
+XMPI0 pi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* holds MPI and MPIC off outside the window
+XMPIU pi init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eight times MP1: 2.1 mA at ss_cold slews the 20 nF on VGT in about 10 us
+XMPI vgi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=720 nf=144 ad=104.4 as=105.85 pd=761.76 ps=772.34
+* cascode bias, a third of the vcas stack at the same density
+XMPIC vcasr pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMDI1 vcasr vcasr mi vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMDI2 mi mi vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* turns the wide replica off outside the window
+XMICD vcasr initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* eight times M1R, M2R and the conductance of RSR
+XM1I xi vgi si vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+XM2I vgi vcasr xi vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86
+XRSI si vss vss sky130_fd_pr__res_high_po w=12.32 l=0.5
+* init switch, lvt: with vgi near 1.1 V at ss_cold a plain pfet has under 0.2 V of overdrive
+XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* MN1 still sinks iref while init keeps bias_ref on with PD high, and MPU alone lets vbp sag
+* far enough at ff_hot for MP2 to lift vcas. 180 ohm holds vbp within 30 mV of vdd.
+XMPUI vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
 * ---- hold bias on vg: always on, 0.35 uA at tt (0.44 uA ff_hot); about 1.15 V at tt
 * MHP1..3: pfet source, three 0.42/10 in series (the 0.42/20 bin fails the ss model check)
 XMHP1 h0 vss vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

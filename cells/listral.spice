@@ -58,12 +58,12 @@ XCp3 g3 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 XCp4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
 .ends da_core
 
-.subckt listral rfin rfout vgt vdt vdd vss pd fc
+.subckt listral rfin rfout vgt vdt vdd vss pd fc init
 * The core; g2 and d3 are plain internal nets here.
 Xcore rfin rfout vgt vdt vcas vss g2 d3 da_core
 * Reference current for the mirror; PD stops it.
-Xref vdd vss pd iref bias_ref
+Xref vdd vss pd init iref bias_ref
 * Gate-line DC (vg, onto VGT through the gate termination) and the cascode bias;
 * PD holds vg and pulls vcas down; fc fast-charges vcas at wake-up.
-Xmir vdd vss pd fc iref vgt vcas bias_mirror
+Xmir vdd vss pd fc init iref vgt vcas bias_mirror
 .ends listral

@@ -1,26 +1,24 @@
-// wake_seq: wake-up sequencer of the Listral bias.
-// fc (fast charge of vcas) rises at once when pd falls, with no clock, and falls on
-// the N-th rising clk edge after that. pd high holds fc low and arms the sequencer.
-// rst_n low holds fc low and disarms it: after reset, fc only follows a fall of pd.
-// N = 8 at the 100 MHz bench clock gives an 80 ns window.
 // Precision 100 ps: under ngspice's d_cosim the Icarus shim reports an error whenever the
-// analog solver steps back past the Verilog time by more than one tick; ngspice's timestep
-// here is up to 20 ps, so a 1 ps tick made such back-steps errors (wake at ff_hot). The
-// sequencer's events are clock edges 10 ns apart, so 100 ps resolves them.
+// analog solver steps back past the Verilog time by more than one tick, and ngspice's
+// timestep can reach 20 ps. Every event here is a clock edge, 10 ns apart.
 `timescale 1ns / 100ps
 
 module wake_seq #(
-    parameter int N = 8
+    parameter int N = 8,
+    parameter int M = 4096
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
-    output logic fc
+    output logic fc,
+    output logic init
 );
     localparam int CW = $clog2(N + 1);
+    localparam int IW = $clog2(M + 1);
 
-    logic          done;  // no fc window pending (set by reset, cleared by pd)
-    logic [CW-1:0] count; // rising clk edges since pd fell
+    // fast-charge window
+    logic          done;
+    logic [CW-1:0] count;
 
     always_ff @(posedge clk or negedge rst_n or posedge pd) begin
         if (!rst_n) begin
@@ -35,6 +33,19 @@ module wake_seq #(
         end
     end
 
-    // Combinational from pd: fc rises as soon as pd falls.
+    // fc rises as soon as pd falls, with no clock
     assign fc = rst_n & ~pd & ~done;
+
+    // power-up window, high through reset and for M edges after it
+    logic [IW-1:0] init_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            init_count <= '0;
+            init       <= 1'b1;
+        end else if (init) begin
+            init_count <= init_count + 1'b1;
+            if (init_count == IW'(M - 1)) init <= 1'b0;
+        end
+    end
 endmodule
