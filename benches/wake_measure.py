@@ -1,25 +1,4 @@
 #!/usr/bin/env python3
-"""Wake-up measurement of the wake bench (post script).
-
-The deck writes WAKE_DATA (default wake.dat in $SIGNOFF_DIR) with three columns: time,
-the output voltage across the 50 ohm load, and the PD pin voltage. A 500 MHz tone runs all
-the while. This script fits every 2 ns tone cycle with offset, slope, sine and cosine
-
-    v(t) = a + b*(t - tc) + c*sin(w*t) + d*cos(w*t),   amplitude A = sqrt(c^2 + d^2)
-
-so that a sloping baseline (the choke's drain-line recovery) does not read as tone, and
-judges:
-
-    reference  A_ref = mean A over the last 100 ns before PD rises
-               (PD high from t = 0: over the last 100 ns of the run, and the 100 ns ending
-               300 ns earlier must agree with it within 1 %)
-    PD phase   every cycle of the last 200 ns before PD falls is under 10 % of A_ref
-    tail       the mean A of the last 100 ns agrees with A_ref within 1 %
-    settle_ns  from PD falling to the end of the last cycle whose A lies outside 5 % of A_ref
-
-It prints `settle_ns = N` only when every one of these holds; otherwise it says why on
-stderr and exits 1, so that no number is printed from a measure that did not trigger.
-"""
 import argparse
 import os
 import sys
@@ -36,7 +15,7 @@ TAIL_TOL = 0.01         # end of run against the reference
 
 
 class MeasureError(Exception):
-    """A measure that did not trigger or a waveform that can't be judged."""
+    pass
 
 
 def load(path):
@@ -85,6 +64,8 @@ def cycle_amplitudes(t, v, t0, t1):
                                f"{ts * 1e9:.1f} ns: the waveform is too coarse")
         tt = t[sel]
         tc = ts + 0.5 * T_CYCLE
+        # offset and slope are fitted with the tone, so the drain line's recovery is not
+        # read as tone
         basis = np.column_stack((np.ones_like(tt), tt - tc, np.sin(w * tt), np.cos(w * tt)))
         coef, *_ = np.linalg.lstsq(basis, v[sel], rcond=None)
         amps[k] = np.hypot(coef[2], coef[3])
@@ -98,44 +79,67 @@ def mean_amp(t, v, t0, t1):
     return float(np.mean(amps))
 
 
-def measure(t, v, pd):
+def reference_from_tail(t, v):
+    """Reference from the end of the run, which must itself be settled."""
+    t_end = t[-1]
+    a_ref = mean_amp(t, v, t_end - REF_WINDOW, t_end)
+    a_early = mean_amp(t, v, t_end - 3 * REF_WINDOW, t_end - 2 * REF_WINDOW)
+    if abs(a_early / a_ref - 1) > TAIL_TOL:
+        raise MeasureError(f"no settled reference: the output amplitude still moves "
+                           f"{100 * (a_early / a_ref - 1):.2f} % over the last 300 ns")
+    return a_ref
+
+
+def reference_before_rise(t, v, rises, falls):
+    """Reference from the on state before PD first rises, and the PD fall after it."""
+    if not rises:
+        raise MeasureError("PD never rises: no power-down phase to wake from")
+    t_rise = rises[0]
+    later = [f for f in falls if f > t_rise]
+    if not later:
+        raise MeasureError("PD never falls after it rose: the wake-up was not measured")
+    if t_rise - REF_WINDOW < t[0]:
+        raise MeasureError("less than 100 ns of the on state before PD rises")
+    return mean_amp(t, v, t_rise - REF_WINDOW, t_rise), t_rise, later[0]
+
+
+def measure(t, v, pd, mode="auto"):
     starts_high, rises, falls = edges(t, pd)
     t_end = t[-1]
-    if starts_high:
+    if mode == "auto":
+        mode = "pdstart" if starts_high else "gap"
+    if mode == "pdstart":
+        # PD high from the start, or rising with the supply: the wake-up is from its last fall
         if not falls:
             raise MeasureError("PD never falls: the wake-up was not measured")
-        t_fall = falls[0]
-        a_ref = mean_amp(t, v, t_end - REF_WINDOW, t_end)
-        a_early = mean_amp(t, v, t_end - 3 * REF_WINDOW, t_end - 2 * REF_WINDOW)
-        if abs(a_early / a_ref - 1) > TAIL_TOL:
-            raise MeasureError(f"no settled reference: the output amplitude still moves "
-                               f"{100 * (a_early / a_ref - 1):.2f} % over the last 300 ns")
-        t_pd_start = 0.0
+        t_fall = falls[-1]
+        if any(r > t_fall for r in rises):
+            raise MeasureError("PD rises again after its last fall")
+        a_ref = reference_from_tail(t, v)
+        t_pd_start = max([r for r in rises if r < t_fall], default=t[0])
+    elif mode in ("gap", "short"):
+        if starts_high:
+            raise MeasureError("PD is high at the start: no on state to take the reference from")
+        a_ref, t_pd_start, t_fall = reference_before_rise(t, v, rises, falls)
     else:
-        if not rises:
-            raise MeasureError("PD never rises: no power-down phase to wake from")
-        t_rise = rises[0]
-        later = [f for f in falls if f > t_rise]
-        if not later:
-            raise MeasureError("PD never falls after it rose: the wake-up was not measured")
-        t_fall = later[0]
-        if t_rise - REF_WINDOW < t[0]:
-            raise MeasureError("less than 100 ns of the on state before PD rises")
-        a_ref = mean_amp(t, v, t_rise - REF_WINDOW, t_rise)
-        t_pd_start = t_rise
+        raise MeasureError(f"unknown mode {mode}")
     if not a_ref > 0:
         raise MeasureError("the reference amplitude is zero: no tone at the output")
     if t_end - t_fall < 2 * REF_WINDOW:
         raise MeasureError("the run ends less than 200 ns after PD falls")
 
-    pd_from = max(t_pd_start, t_fall - PD_WINDOW)
-    _, pd_amps = cycle_amplitudes(t, v, pd_from, t_fall)
-    if len(pd_amps) == 0:
-        raise MeasureError("no whole cycle in the power-down phase")
-    if np.max(pd_amps) >= PD_TOL * a_ref:
-        raise MeasureError(f"PD does not turn the amplifier off: the tone is "
-                           f"{100 * np.max(pd_amps) / a_ref:.1f} % of its on amplitude "
-                           f"before PD falls (bound {100 * PD_TOL:.0f} %)")
+    # the short pulse does not turn the amplifier off, so it has no power-down check
+    pd_amp_pct = float("nan")
+    if mode != "short":
+        pd_from = max(t_pd_start, t_fall - PD_WINDOW)
+        _, pd_amps = cycle_amplitudes(t, v, pd_from, t_fall)
+        if len(pd_amps) == 0:
+            raise MeasureError("no whole cycle in the power-down phase")
+        if np.max(pd_amps) >= PD_TOL * a_ref:
+            raise MeasureError(f"PD does not turn the amplifier off: the tone is "
+                               f"{100 * np.max(pd_amps) / a_ref:.1f} % of its on amplitude "
+                               f"before PD falls (bound {100 * PD_TOL:.0f} %)")
+        pd_amp_pct = 100 * float(np.max(pd_amps)) / a_ref
 
     a_tail = mean_amp(t, v, t_end - REF_WINDOW, t_end)
     if abs(a_tail / a_ref - 1) > TAIL_TOL:
@@ -148,24 +152,29 @@ def measure(t, v, pd):
         settle = 0.0
     else:
         settle = starts[outside[-1]] + T_CYCLE - t_fall
-    return {"settle_ns": settle * 1e9, "ref_amp_mv": a_ref * 1e3,
-            "pd_amp_pct": 100 * float(np.max(pd_amps)) / a_ref}
+    return {"settle_ns": settle * 1e9, "ref_amp_mv": a_ref * 1e3, "pd_amp_pct": pd_amp_pct}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="settle time of the tone after PD falls")
     ap.add_argument("data", nargs="?", help="waveform file (default $SIGNOFF_DIR/wake.dat)")
     ap.add_argument("--prefix", default="", help="prefix for the printed figure names")
+    ap.add_argument("--mode", default="auto", choices=("auto", "gap", "pdstart", "short"),
+                    help="gap: reference before PD rises; pdstart: reference from the end of "
+                         "the run, PD high from the start; short: a PD pulse too short to "
+                         "turn the amplifier off; auto: gap, or pdstart when PD starts high")
     args = ap.parse_args(argv)
     path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
     try:
-        result = measure(*load(path))
+        result = measure(*load(path), mode=args.mode)
     except MeasureError as err:
         print(f"wake_measure: {err}", file=sys.stderr)
         return 1
     print(f"{args.prefix}settle_ns = {result['settle_ns']:.2f}")
-    print(f"# reference amplitude {result['ref_amp_mv']:.3f} mV, "
-          f"power-down amplitude {result['pd_amp_pct']:.2f} %")
+    note = f"# reference amplitude {result['ref_amp_mv']:.3f} mV"
+    if not np.isnan(result["pd_amp_pct"]):
+        note += f", power-down amplitude {result['pd_amp_pct']:.2f} %"
+    print(note)
     return 0
 
 

@@ -1,7 +1,3 @@
-"""The wake measurement on synthetic waveforms (design review R6).
-
-Each case is written in the deck's file form and run through benches/wake_measure.py as
-the post script is run, so the test sees its printed figure and its exit code."""
 import math
 import subprocess
 import sys
@@ -16,10 +12,10 @@ import wake_cases as cases  # noqa: E402
 SCRIPT = ROOT / "benches" / "wake_measure.py"
 
 
-def run(tmp_path, case):
+def run(tmp_path, case, *options):
     path = tmp_path / "wake.dat"
     cases.write(path, *case())
-    return subprocess.run([sys.executable, str(SCRIPT), str(path)],
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
                           capture_output=True, text=True, timeout=120)
 
 
@@ -74,3 +70,54 @@ def test_missing_waveform_is_an_error(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert out.returncode != 0
     assert "no waveform file" in out.stderr
+
+
+def test_short_pulse(tmp_path):
+    out = run(tmp_path, cases.short_pulse, "--mode", "short")
+    assert out.returncode == 0, out.stderr
+    expected = cases.TAU * math.log(0.30 / 0.05) * 1e9
+    assert expected - 2.5 <= settle(out) <= expected + 2.5
+
+
+def test_short_pulse_is_not_a_power_down(tmp_path):
+    out = run(tmp_path, cases.short_pulse, "--mode", "gap")
+    assert out.returncode != 0
+    assert "PD does not turn the amplifier off" in out.stderr
+
+
+def test_short_pulse_that_never_settles_is_an_error(tmp_path):
+    out = run(tmp_path, cases.short_never_settles, "--mode", "short")
+    assert out.returncode != 0
+    assert "not settled" in out.stderr
+    assert "settle_ns" not in out.stdout
+
+
+def test_short_pulse_garbled_waveform_is_an_error(tmp_path):
+    path = tmp_path / "wake.dat"
+    cases.write_garbled(path)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(path), "--mode", "short"],
+                         capture_output=True, text=True, timeout=60)
+    assert out.returncode != 0
+    assert "unparsed line" in out.stderr
+    assert "settle_ns" not in out.stdout
+
+
+def test_short_pulse_missing_waveform_is_an_error(tmp_path):
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.dat"),
+                          "--mode", "short"], capture_output=True, text=True, timeout=60)
+    assert out.returncode != 0
+    assert "no waveform file" in out.stderr
+
+
+def test_power_up_with_pd_high(tmp_path):
+    out = run(tmp_path, cases.powerup_pd_high, "--mode", "pdstart")
+    assert out.returncode == 0, out.stderr
+    expected = cases.TAU * math.log(0.98 / 0.05) * 1e9
+    assert expected - 2.5 <= settle(out) <= expected + 2.5
+
+
+def test_power_up_reference_is_not_taken_before_pd_rises(tmp_path):
+    out = run(tmp_path, cases.powerup_pd_high, "--mode", "gap")
+    assert out.returncode != 0
+    assert "less than 100 ns of the on state" in out.stderr
+    assert "settle_ns" not in out.stdout

@@ -1,9 +1,3 @@
-"""Synthetic waveforms for the wake measurement (benches/wake_measure.py).
-
-Each case is a deterministic function of time, written by the test into a temporary file
-in the three-column form the wake deck writes (time, output, PD). Design review R6 names
-the first three; the others guard the measurement's own error paths.
-"""
 import numpy as np
 
 F = 500e6            # tone, as in the bench
@@ -11,6 +5,7 @@ A = 0.125            # on amplitude at the load, V (about 8 dB on 50 mV of EMF a
 STEP = 50e-12        # 40 samples a cycle
 T_RISE, T_FALL, T_END = 200e-9, 600e-9, 1000e-9
 TAU = 20e-9          # recovery time constant of the nominal case
+SHORT_PULSE = 300e-9
 
 
 def _time(t_end=T_END):
@@ -72,6 +67,42 @@ def unsettled_end():
     """Recovers with tau = 200 ns: the end of the run is off the reference by over 1 %."""
     t = _time()
     return t, A * _env(t, tau=200e-9) * np.sin(2 * np.pi * F * t), _pd(t)
+
+
+def short_pulse():
+    """A 300 ns PD pulse that takes the tone down to 70 %; after the fall it recovers with
+    tau = 20 ns, outside 5 % until tau*ln(0.30/0.05) = 35.8 ns."""
+    t = _time()
+    fall = T_RISE + SHORT_PULSE
+    return t, A * _env(t, fall=fall, off=0.70) * np.sin(2 * np.pi * F * t), _pd(t, fall=fall)
+
+
+def short_never_settles():
+    """A 300 ns PD pulse after which the tone comes back to 90 % of its amplitude and stays."""
+    t = _time()
+    fall = T_RISE + SHORT_PULSE
+    env = _env(t, fall=fall, off=0.70)
+    env[t >= fall] = 0.90 - 0.20 * np.exp(-(t[t >= fall] - fall) / TAU)
+    return t, A * env * np.sin(2 * np.pi * F * t), _pd(t, fall=fall)
+
+
+def powerup_pd_high():
+    """PD rises with the supply over the first 100 ns and falls at 600 ns; the tone is gated
+    on 300 ns before the fall, the cells being off, and recovers with tau = 20 ns as in
+    nominal: outside 5 % until 59.5 ns."""
+    t = _time(1400e-9)
+    fall = 600e-9
+    pd = np.where(t < fall, 1.8 * np.minimum(t / 100e-9, 1.0), 0.0)
+    env = _env(t, rise=-1.0, fall=fall)
+    env[t < fall - 300e-9] = 0.0
+    return t, A * env * np.sin(2 * np.pi * F * t), pd
+
+
+def write_garbled(path):
+    """A waveform file cut off in the middle of a line, as a run killed while writing."""
+    t, v, pd = nominal()
+    lines = [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t[:500], v[:500], pd[:500])]
+    path.write_text("\n".join(lines) + "\n1.000000e-07 3.2e")
 
 
 def write(path, t, v, pd):
