@@ -1,0 +1,53 @@
+Listral powerup_pdhigh: supply ramp with PD high, PD falling at t_startup, the wake-up
+.include cells/listral.spice
+.include benches/lib/passives.spice
+.include benches/lib/wake_seq.spice
+
+* t_startup is 45 us from the supply reaching 1.71 V; the init window has ended by then
+.param t_ramp = 10u
+.param t_rst = {t_ramp + 1u}
+.param t_startup = 45u
+.param t_fall = {t_ramp * 1.71 / vdd + t_startup}
+.param t_gate_on = {t_fall - 300n}
+.param t_end = {t_fall + 1u}
+.csparam t_end = {t_end}
+
+Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+
+* tone, 100 mV p-p EMF behind 50 ohm, gated on at a zero crossing 300 ns before PD falls
+Venv env 0 pwl(0 0 {t_gate_on} 0 {t_gate_on + 10n} 1)
+Bs s1 0 V = 50m * sin(2 * pi * 500meg * time) * v(env)
+Rs s1 p1 50
+XCin p1 rfin cac
+
+* output through the choke and AC coupling into 50 ohm
+XLch vdd rfout choke
+XCout rfout out cac
+Rl out 0 50
+XDg vgt 0 decap
+XDd vdt 0 decap
+
+* PD follows the supply up, as a driver on that supply would
+Vpd pd 0 pwl(0 0 {t_ramp} {vdd} {t_fall} {vdd} {t_fall + 100p} 0)
+
+* bench clock and sequencer
+Vclk clk 0 pulse(0 {vdd} 2.5n 1n 1n 4n 10n)
+Vrst rstn 0 pwl(0 0 {t_rst} 0 {t_rst + 100p} {vdd})
+Xseq clk rstn pd fc init vdd 0 wake_seq_a
+Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+
+.control
+set num_threads=1
+shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
+save out pd
+tran 20p $&t_end 0 20n
+let npts = length(v(out))
+let tlast = time[npts - 1]
+if tlast < t_end - 1n
+  echo "ERROR: powerup_pdhigh bench: the transient stopped early"
+  quit 1
+end
+wrdata wake.dat v(out) v(pd)
+quit 0
+.endc
+.end

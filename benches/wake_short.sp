@@ -1,0 +1,51 @@
+Listral wake_short: a 300 ns PD pulse, shorter than the turn-off, then the wake-up
+.include cells/listral.spice
+.include benches/lib/passives.spice
+.include benches/lib/wake_seq.spice
+
+.param t_rise = 0.5u
+.param t_fall = {t_rise + 300n}
+.param t_end = {t_fall + 600n}
+.csparam t_end = {t_end}
+
+Vdd vdd 0 {vdd}
+
+* tone, 100 mV p-p EMF behind 50 ohm
+Vs s1 0 sin(0 50m 500meg)
+Rs s1 p1 50
+XCin p1 rfin cac
+
+* output through the choke and AC coupling into 50 ohm
+XLch vdd rfout choke
+XCout rfout out cac
+Rl out 0 50
+XDg vgt 0 decap
+XDd vdt 0 decap
+
+Vpd pd 0 pwl(0 0 {t_rise} 0 {t_rise + 100p} {vdd} {t_fall} {vdd} {t_fall + 100p} 0)
+
+* bench clock and sequencer
+* init is tied low: the run starts from the on operating point, long after the power-up
+* window (the powerup benches cover it), so the sequencer's own init is left open
+Vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+Vrst rstn 0 {vdd}
+Xseq clk rstn pd fc initq vdd 0 wake_seq_a
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
+
+.control
+set num_threads=1
+shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
+save out pd rfout
+tran 20p $&t_end 0 1n
+let npts = length(v(out))
+let tlast = time[npts - 1]
+if tlast < t_end - 1n
+  echo "ERROR: wake_short bench: the transient stopped early"
+  quit 1
+end
+let vdmax = vecmax(v(rfout))
+echo "vd_max_v = $&vdmax"
+wrdata wake.dat v(out) v(pd)
+quit 0
+.endc
+.end
