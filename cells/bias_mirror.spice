@@ -36,12 +36,17 @@ XMI11 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0
 XMI12 rdyb rdy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI13 rdyq rdyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI14 rdyq rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fcs = nor(fceb, rdyb) closes the fast-charge stack; MP3's gate switch does not wait for
-* rdy, because connecting its gate would pull vbp up and reopen rdy
+* fcs = nor(fceb, rdyb) closes the fast-charge stack. MP3's gate switch does not wait for
+* rdy, because connecting its gate pulls vbp up and would reopen rdy. It takes fcd, two
+* stages after fce like fcs, so that MP3 and the stack let go of vcas together.
 XMO11 o4 fceb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO12 fcs rdyb o4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO13 fcs fceb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMO14 fcs rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI15 fcd fceb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI16 fcd fceb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI17 fcdb fcd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI18 fcdb fcd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- current mirrors
 * MN0: iref diode, 20 fingers of 1/1, so that each MPD finger is an exact copy of one of them
@@ -82,9 +87,9 @@ XCV vcas vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * five times MP2 into a stack five times MD1 and MD2, so vcas charges at the same voltage
 XMP3 vcas vbpf vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=375 nf=75 ad=55.1 as=55.1 pd=402 ps=402
 * gate switch of MP3, minimum length for speed; MUF holds MP3 off
-XMTFN vbpf fce vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTFP vbpf fceb vbp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUF vbpf fce vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTFN vbpf fcd vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTFP vbpf fcdb vbp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUF vbpf fcd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDF1 vcas vcas f1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=180 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4
 XMDF2 f1 f1 f2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=180 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4
 * five times MSW
@@ -151,6 +156,10 @@ XM2I vgi vcasr xi vss sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=32 ad=13.92 as=14.7
 XRSI si vss vss sky130_fd_pr__res_high_po w=12.32 l=0.5
 * init switch, lvt: with vgi near 1.1 V at ss_cold a plain pfet has under 0.2 V of overdrive
 XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* vgi is held at vss in power-down outside the window. Left floating it rises with the
+* leakage of MP1 and MPI, which the wide lvt switch then passes into VGT.
+XMVC1 vgi pd vc1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVC2 vc1 initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MN1 still sinks iref while init keeps bias_ref on with PD high, and MPU alone lets vbp sag
 * far enough at ff_hot for MP2 to lift vcas. 180 ohm holds vbp within 30 mV of vdd.
 XMPUI vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
