@@ -7,7 +7,8 @@ Listral powerup_pdhigh: supply ramp with PD high, PD falling at t_startup, the w
 .param t_ramp = 10u
 .param t_rst = {t_ramp + 1u}
 .param t_startup = 45u
-.param t_fall = {t_ramp * 1.71 / vdd + t_startup}
+* PD falls on a whole tone cycle, so that the gate opens on a zero crossing
+.param t_fall = {2n * ceil((t_ramp * 1.71 / vdd + t_startup) / 2n)}
 .param t_gate_on = {t_fall - 300n}
 .param t_end = {t_fall + 1u}
 .csparam t_end = {t_end}
