@@ -34,8 +34,11 @@ XMNR2 r1 vdd r2 vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218
 XMNR3 r2 vdd vss vss sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI11 rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI12 rdyb rdy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI13 rdyq rdyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMI14 rdyq rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stk = nor(pd, rdyb) closes the vcas stack; pd opens it at once, before vbp has risen
+XMO15 o5 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO16 stk rdyb o5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO17 stk pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO18 stk rdyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fcs = nor(fceb, rdyb) closes the fast-charge stack. MP3's gate switch does not wait for
 * rdy, because connecting its gate pulls vbp up and would reopen rdy. It takes fcd, two
 * stages after fce like fcs, so that MP3 and the stack let go of vcas together.
@@ -79,7 +82,7 @@ XMTP vg vgeb vgi vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMD1 vcas vcas m1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 XMD2 m1 m1 m2 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 * MSW: stack switch, opens at PD; wide enough for a few mV
-XMSW m2 rdyq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMSW m2 stk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * CV: 5 pF MIM on vcas, added to the cells' local decaps
 XCV vcas vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
@@ -160,9 +163,16 @@ XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16 ad=23.2 as=
 * leakage of MP1 and MPI, which the wide lvt switch then passes into VGT.
 XMVC1 vgi pd vc1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVC2 vc1 initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MN1 still sinks iref while init keeps bias_ref on with PD high, and MPU alone lets vbp sag
-* far enough at ff_hot for MP2 to lift vcas. 180 ohm holds vbp within 30 mV of vdd.
-XMPUI vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* MN1 still sinks iref while init keeps bias_ref on with PD high, and MPU alone lets vbp
+* sag far enough at ff_hot for MP2 to lift vcas. MPUI holds vbp within 30 mV of vdd then.
+* It acts only in that case, because at an ordinary PD edge a fast vbp would turn MP2 off
+* before the stack opens, and the stack would pull vcas down in a step.
+XMPUI vbp piu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* piu = nand(pd, init), minimum size
+XMA1 piu pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA2 piu init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA3 piu pd pa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA4 pa init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- hold bias on vg: always on, 0.35 uA at tt (0.44 uA ff_hot); about 1.15 V at tt
 * MHP1..3: pfet source, three 0.42/10 in series (the 0.42/20 bin fails the ss model check)
