@@ -51,7 +51,6 @@ let vcas_on = bad
 let icell_on = bad
 let t90 = bad
 let t10 = bad
-let didt_min = bad
 let ib_pd = bad
 let vg_hold_end = bad
 let tfcf = bad
@@ -70,8 +69,6 @@ meas tran icell_on avg icell from=1.5u to=2u > /dev/null
 let icn = icell / icell_on
 meas tran t90 when icn=0.9 fall=1 from=2u > /dev/null
 meas tran t10 when icn=0.1 fall=1 from=2u > /dev/null
-let didt = deriv(icell)
-meas tran didt_min min didt from=2u to=12u > /dev/null
 * ---- power-down current over the last 5 us of the hold, and VGT at its end
 meas tran ib_pd avg ib from=17u to=22u > /dev/null
 meas tran vg_hold_end avg v(vgt) from=21.9u to=22u > /dev/null
@@ -124,15 +121,22 @@ if t10 > bad
     echo "icell_fall_ns = $&icell_fall_ns"
   end
 end
-if didt_min > bad
-  let icell_didt_ma_us = -didt_min*1e-3
-  echo "icell_didt_ma_us = $&icell_didt_ma_us"
-end
 if vgtb_end > bad
   if vg_on > bad
     let vgt_hold_err_pct = abs(vgtb_end - vg_on)/vg_on*100
     echo "vgt_hold_err_pct = $&vgt_hold_err_pct"
   end
+end
+
+* Steepest fall of the cells' current over any 20 ns, on a 1 ns grid. 20 ns is a third of
+* the choke's L/R into the 25 ohm drain node, so a glitch of a few uA at the PD edge, which
+* the choke does not pass, is not read as a slope.
+linearize icell
+let ng = length(icell)
+if ng > 12020
+  let fall20 = (icell[0, ng - 21] - icell[20, ng - 1]) / 20n
+  let icell_didt_ma_us = vecmax(fall20[2000, 12000]) * 1e-3
+  echo "icell_didt_ma_us = $&icell_didt_ma_us"
 end
 .endc
 .end

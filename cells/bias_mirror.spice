@@ -145,7 +145,7 @@ XMNIS pi init ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=
 XMPI0 pi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 * holds MPI and MPIC off outside the window
 XMPIU pi init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* eight times MP1: 2.1 mA at ss_cold slews the 20 nF on VGT in about 10 us
+* eight times MP1: 1.9 mA at ss_cold slews the 20 nF on VGT in about 11 us
 XMPI vgi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=720 nf=144 ad=104.4 as=105.85 pd=761.76 ps=772.34
 * cascode bias, a third of the vcas stack at the same density
 XMPIC vcasr pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
