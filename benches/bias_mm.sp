@@ -9,8 +9,8 @@ Vfcs fcs 0 pulse(0 {vdd} 22n 50p 50p 80n 1)
 Rfc fcs fc 100
 
 * bias blocks
-Xref vdd 0 pd iref bias_ref
-Xmir vdd 0 pd fc iref vgt vcas bias_mirror
+Xref vdd 0 pd 0 iref bias_ref
+Xmir vdd 0 pd fc 0 iref vgt vcas bias_mirror
 
 * a bench switch empties vcas during the PD pulse, as a long power-down would
 Vdis dis 0 pulse(0 {vdd} 3n 50p 50p 18n 1)

@@ -3,8 +3,8 @@ Listral linecap: the capacitance that one cell puts on each line, at 1 GHz
 
 * bias from the real blocks, vg decoupled as VGT is
 Vdd vdd 0 {vdd}
-Xref vdd 0 0 iref bias_ref
-Xmir vdd 0 0 0 iref vg vcas bias_mirror
+Xref vdd 0 0 0 iref bias_ref
+Xmir vdd 0 0 0 0 iref vg vcas bias_mirror
 Cvg vg 0 10n
 
 * one cell with its line pads; ac sources on the gate and on the drain in turn
