@@ -1,9 +1,6 @@
 Listral bias bench: bias_ref, bias_mirror and wake_seq with four da_cell as the load
-* Copy A starts at the on operating point: on figures at 1.5..2 us, PD high from 2 us
-* to 22 us (pull-down slope, power-down current, VGT droop), PD low at 22 us (wake, vcas
-* settling after fc falls). Copy B starts at the operating point with PD high and stays
-* there: its VGT against copy A's vg is the hold bias error.
-* Supplies from {vdd}; the cells' drains from an ideal source of their own.
+* copy a starts on, goes down at 2 us and wakes at 22 us; copy b starts with pd high and stays
+* there, so its vgt against copy a's vg is the hold error
 .include benches/lib/wake_seq.spice
 
 Vdd vdd 0 {vdd}

@@ -52,7 +52,7 @@ XMI17 fcdb fcd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0
 XMI18 fcdb fcd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * current mirrors
-* 20 fingers of 1/1, so that each mpd finger copies one of them
+* iref diode, 20 fingers of 1/1 for matching
 XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 * 1:1 copy of iref into mp0
 XMN1 vbp iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38

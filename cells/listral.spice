@@ -29,11 +29,8 @@ Xc4 g4 d4 vcas vss da_cell
 .ends da_core
 
 .subckt listral rfin rfout vgt vdt vdd vss pd fc init
-* The core; g2 and d3 are plain internal nets here.
 Xcore rfin rfout vgt vdt vcas vss g2 d3 da_core
-* Reference current for the mirror; PD stops it.
 Xref vdd vss pd init iref bias_ref
-* Gate-line DC (vg, onto VGT through the gate termination) and the cascode bias;
-* PD holds vg and pulls vcas down; fc fast-charges vcas at wake-up.
+* vg reaches the gate line through the gate termination at vgt
 Xmir vdd vss pd fc init iref vgt vcas bias_mirror
 .ends listral

@@ -141,7 +141,7 @@ linear.
     ff_cold's kick allows no faster fixed limit: the constant-gm reference moves the cells'
     total current from 24 mA (ss_cold) to 56 mA (ff_hot), and a current limit taken from iref
     moves with it. The fall needs a slope held across corners (a controlled ramp of the
-    cells' current), which is the corners issue's work.
+    cells' current). Fixed since (note 27).
 21. **The pdown bench could not average the power-down current at tt**: the two halves of
     its 16..21 us window differed by more than 10 %, and it refused to print idd_ua. Cause:
     the 100 nF coupling and termination caps recharge through 50 ohm after the drain line
@@ -160,11 +160,11 @@ linear.
     after fc falls with vcas outside 2 % is taken by vector arithmetic, and no measure that may
     legitimately find nothing is run.
 
-## Line capacitance per corner (design review R9)
+## Line capacitance per corner (design reviews R9 and R12)
 
-One cell at its operating point from the real bias, Im(Y)/w at 1 GHz, the gate side with
-da_core's 1.45 x 1.45 um pad (`signoff sim signoff/listral.toml linecap --corner C`,
-2026-12-20):
+One cell at its operating point from the real bias, Im(Y)/w at 1 GHz. First cut, schematic,
+with da_core's 1.45 x 1.45 um pad on each gate tap (`signoff sim signoff/listral.toml linecap
+--corner C`, 2026-12-20, commit e20fa09):
 
 | corner | gate section (fF) | drain section (fF) | mismatch |
 |---|---|---|---|
@@ -174,18 +174,168 @@ da_core's 1.45 x 1.45 um pad (`signoff sim signoff/listral.toml linecap --corner
 | ff_cold | 167.1 | 154.8 | 7.94 % |
 | ff_hot | 171.1 | 157.7 | 8.51 % |
 
+With the pads inside da_cell (a 4.35 um MIM on g, a 9/0.5 nfet gate on d) and the cell
+extracted (`signoff sim signoff/listral.toml linecap --corner C`, the merged extraction of
+layout/da_cell.tcl, 2026-12-20):
+
+| corner | gate section (fF) | drain section (fF) | mismatch |
+|---|---|---|---|
+| tt | 223.5 | 227.3 | 1.70 % |
+| ss_cold | 226.4 | 233.5 | 3.05 % |
+| ss_hot | 229.2 | 235.3 | 2.62 % |
+| ff_cold | 219.7 | 217.7 | 0.93 % |
+| ff_hot | 223.5 | 220.9 | 1.19 % |
+
 24. **The line sections part by 8 % at the fast corners** (row line_match, 5 %). The drain
     section follows M2's drain junction, which the kit's cap corner moves by about +-5 %,
     while the gate section (Cgs under degeneration, the pad) moves less and the other way.
     No fixed pad serves every corner: without the pad, ff_cold would read about 4.6 % and
-    ss_cold about 7.4 %. Open (listed): the corners issue may trade pad and M2's drain
-    geometry. The delay error it makes is small, about 2 degrees at 4 GHz at the far cell.
+    ss_cold about 7.4 %. The delay error it makes is small, about 2 degrees at 4 GHz at the far cell.
+    Fixed since (note 28).
 25. **The power-down hold bias misses vg by 5 % at ff_cold and ss_hot** (bias bench, CI run of
     2026-12-20; 0.37 % at tt). Cause: the hold bias is three long pfets into three long nfet
     diodes, a stack whose voltage follows thresholds and temperature differently from the
-    replica that sets vg. Open (listed): a hold bias that copies the replica at a tiny
-    current is the corners issue's work. wake_pdstart, the bench that starts with PD high,
-    still settles within 56 ns at every corner.
+    replica that sets vg. wake_pdstart, the bench that starts with PD high, still settled
+    within 56 ns at every corner. Fixed since (note 29).
 26. **The pdown bench printed the cells' share with the wrong sign** (icells_ua, a figure no
     row judges): Vch's branch current is positive when drawn from vdd into the choke. Fix:
     the sign; at ff_hot the cells draw 0.061 uA of the 0.595 uA in power-down.
+
+## Corners on the schematic
+
+Figures are from `signoff sim signoff/listral.toml BENCH --corner C --samples 0` on the
+schematic of the bias blocks, 2026-12-20, unless another run is named.
+
+27. **A vcas pull-down taken from iref cannot hold the current's slope** (note 20). The
+    cells' peak dI/dvcas is 60 mA/V at ss and 87 to 90 mA/V at ff, and vcas carries 16.3 pF
+    at tt, 18.1 pF at ss_cold and 14.5 pF at ff_cold (scratch DC sweep). Fix: the sink
+    copies, at 0.4, a current that vcas sets through a res_high_po of 0.69/150 (about 9 uA
+    at tt), sampled on CH at the PD edge. The steepest fall over 20 ns is 16.1 mA/us at tt,
+    10.4 at ss_cold and ss_hot, 26.6 at ff_cold and 26.0 at ff_hot (bias), and the drain
+    peaks at 1.918 V at ff_cold (pdown). The cells fall under 1 % of their current 2.9 us
+    (ff_cold) to 5.4 us (ss_hot) after PD rises.
+28. **Equal MIM pads on both lines cannot meet line_match** (review R12). A MIM follows the
+    cap corner itself, so equal pads widen the section but keep the 23 fF swing of the
+    gate-minus-drain difference. Recorded attempts with MIM pads on both lines: 45 fF pads
+    gave 5.6 %; 6 um pads 4.87 % with flat_3g at ss_hot going from 0.60 to 1.01 dB and flat_4g
+    to 1.70 dB; 7 um pads 4.32 % with flat_3g 1.17 dB. Fix: a MIM on g, which follows the cap
+    corner as M2's drain junction does, and a gate-oxide pad on d (an nfet 9/0.5 whose gate
+    is the drain line), which follows the oxide as Cgs does. The sections then agree within
+    2.83 % on the schematic and 3.05 % on the extraction (table above). The pad's channel
+    resistance is about 13 ohm, a hand estimate.
+29. **The hold bias** (note 25). A tiny-current copy of the replica needs the cell's current
+    density, 27 uA even at the least width, and a tiny constant-gm reference needs about
+    1 Mohm and a start-up of its own. A sampled hold was ruled out because a guarded switch
+    still leaks 1.5 pA at ff_hot (0.75 V/s on 2 pF). Recorded attempts: the first cut's
+    stack (5.01 % at ss_hot, 4.95 % at ff_cold); a search over pfet-sourced diode stacks
+    (3.7 % at best, because the long pfet's current spreads about 2x between ss and ff
+    where the stack needs 1.6x). Fix: a 1 Mohm res_high_po (0.35 x 1077 um) degenerates a
+    0.42/10 pfet into an lvt diode of 0.42/70 in seven units, 0.33 uA at tt and 0.43 uA at
+    ff_hot, within 1.3 % of vg at the five corners. It has no loop, so no stability bench.
+    It follows the supply at 0.5 V/V where vg follows at 0.13 V/V, so it meets the five
+    corners only because they raise the supply with the process (crossings below).
+30. **The cells' current spread** (bias_mm, 30 samples at tt). vg's sigma is about 13.5 mV,
+    and 11.8 mV of it is iref's own 4.3 % sigma from bias_ref. Four RSR units took the
+    3-sigma bound of the cells' current from 42.11 to 41.77 mA at no cost. A replica four
+    times wider gave 41.70 mA for 1.18 mA more supply current and was not kept.
+31. **bias_mm could not start a wake without a long power-down**: from `.ic v(vcas)=0` vg
+    went to 1.79 V, because M2R was off. Fix: a 20 ns PD pulse with a bench switch that
+    empties vcas, then 80 ns of fc.
+32. **The weak vcas pull-down MWK carried 2.8 uA at tt and 5.0 uA at ff_cold**, more than
+    the sink itself. Fix: a keeper whose gate waits for vcas to fall under 0.3 to 0.5 V.
+33. **The power-up switch passed 0.12 mA at ss_cold.** A plain 40/0.15 pfet with its source
+    near 1.08 V keeps little overdrive under body effect, so VGT charged at 6 mV/us. Fix:
+    during init a replica eight times wider drives vgi through an lvt pfet of 160/0.35.
+34. **A power-up with PD high lifted vcas to 1.88 V at ff_hot.** MN1 sinks iref against MPU
+    (W = 1 um), so vbp sagged to 1.12 V and MP2 turned on. Fix: MPUI 10/0.15, on only while
+    PD and init are both high.
+35. **A 300 ns PD pulse kicked the drain to 1.96 V at tt.** At PD fall both diode stacks
+    closed onto a mirror still restarting, and vcas fell from 1.38 to 1.09 V in 10 ns. Fix:
+    a mirror-ready detector, and the stacks close only once vbp carries current. Making MP3's
+    gate switch wait too made vbp oscillate at ff_cold (0.67 to 0.85 V, about 8 ns), and
+    making MSW wait at the PD edge stepped vcas down, so only the stacks' closing waits.
+36. **The slope figure read edge glitches.** A 14 uA dip of 0.4 ns at the PD edge read as
+    50.6 mA/us at tt from the raw derivative, a step that the choke does not pass. Fix: the
+    bias bench takes the steepest fall over 20 ns on a 1 ns grid; the kick itself is judged
+    directly by pdown and wake.
+37. **vgi floated in power-down**, so the leakage of MP1 and the init pfet would reach VGT
+    through the wide lvt switch (found by analysis). Fix: vgi is held low in power-down
+    outside init; bias_pd_current at ff_hot rose from 0.534 to 0.600 uA.
+38. **wake_150ns at ff_hot rose from 54 to 84 ns.** When the fast-charge stack lets go, vcas
+    dips 46 mV and recovers with the single stack's time constant of about 14 ns while the
+    tone is near its 95 % line. Releasing MP3 with the stack gained 2 ns. The row is met;
+    the cause is left open.
+39. **t_pd_min = 5 us.** At ss_hot, the slowest corner, the tone was under 10 % of its on
+    amplitude 3.35 us after PD rose and 1.3 % at 4.5 us (a scratch copy of the wake deck
+    with the tone on throughout).
+40. **t_startup.** The init window is 4096 clocks of the 100 MHz bench clock after reset
+    (41 us, ending near 52 us in powerup). VGT, iref and vcas are within 2 % of their final values 11.5 to 21.3 us
+    after the supply reaches 1.71 V (powerup), and powerup_pdhigh lets PD fall at 45 us.
+
+## The drawn core
+
+41. **Rs under the least resistor body.** Magic's rules need a body of at least 0.35 um and
+    the generator draws l - 0.16. Fix: l = 0.51 um in the schematic and the layout (Rs 14.52
+    ohm at tt).
+42. **The transistor generator lengthens fingers under L = 0.185 um**, which gave 0.33 um
+    diffusion strips and 14 % more junction on s. Fix: `min_effl 0`, clean in both DRC decks,
+    with the schematic's 0.29 um strips.
+43. **The generator alternates gate contacts under L = 0.26 um.** Fix: `min_allc 0` and
+    `viagate 0`, with the gate pads joined into poly and local-interconnect bars at both ends.
+44. **MIM plate spacing.** A top plate must stay 1.34 um from unrelated metal3, so every
+    bottom plate reaches the vss columns on metal4 of its own.
+45. **x on the extracted cell misses its budget at ss_cold** (review R13, row x_source of
+    signoff/da_cell.toml, limit 0.7). The drawn node s carries 30 to 33 fF more than the
+    schematic: 12.9 fF of coupling between M1's source and drain strips (about 0.23 fF a
+    pair of 3 um fingers), 14.4 fF to vss (the Rs heads, about 1.3 fF each, and their mutual
+    coupling) and 4.8 fF to g. The resistor model already holds about 0.8 fF of head plate
+    for each end, which Magic extracts again, so the figure is high by about 5.5 fF.
+    Recorded attempts (`signoff run signoff/da_cell.toml`): as first drawn, 0.875 at
+    ss_cold (0.687 tt); without the Rs guard ring and with Rs moved up 0.57 um, 0.870 (0.683
+    tt, 0.555 ff_hot), the committed layout; with that and Cs at the kit's least 2.0 x 2.0 um
+    (scratch), 0.803. Without Cs x would still be about 0.73, so the layout alone cannot meet
+    it: a lower gm*Rs can. Listed in signoff/pending.
+46. **Magic's flat extraction writes every finger as a transistor**, 150 a cell and 600 in
+    the core, and the wake bench at tt ran past signoff's 30-minute limit on it. Fix:
+    layout/merge_fingers.py merges parallel fingers into one device with nf and keeps every
+    extracted capacitor (271.6 fF on da_cell); signoff matches it against the schematic.
+    Flat fingers and the merged device differ at RF: Re(Y11) of one cell at 1 GHz is 4.32 uS
+    flat against 5.50 uS merged, at the same operating point. The merged device is modelled
+    as the schematic is.
+47. **The line coils followed the schematic section.** The extraction adds about 22 fF to
+    each section (224 fF at tt), so lsec = 505 pH left the lines near 47 ohm: flat_3g at
+    ss_hot read 1.18 dB and S11 at tt -25.7 dB. Fix: lsec = 560 pH; flat_3g at ss_hot
+    1.06 dB, S11 at tt -27.4 dB (sparam, extracted). The cut-off is 27.7 GHz at ss_hot.
+
+## Effect of Cs
+
+With the MIM Cs removed from both the schematic and the merged extraction (a scratch
+configuration, sparam extracted), flat_3g moves by at most 0.003 dB: 0.395 against 0.397 dB
+at tt, 0.855 against 0.857 at ss_cold, 1.064 against 1.066 at ss_hot, 0.175 against 0.174
+at ff_hot. S21 at 100 MHz does not move. In this band the gate line's loss is set by the
+coils' Q and the cells' input loss is small either way.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at four crossings of the ranges, on a
+copy of signoff/listral.toml whose corners are those below (`signoff sim` with the
+extracted core and the schematic bias, 2026-12-20, after the merge of the corner work).
+The core is judged by sparam and linecap, the bias blocks by bias_mm and bias.
+
+| crossing | s21_100m | flat_3g | s11 | mu | line match | cells' current | vgt_hold | slope |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, res and cap low | 7.39 dB | 0.38 dB | -21.3 dB | 3.75 | **7.42 %** | 36.3 mA | **3.10 %** | 23.1 mA/us |
+| ff, 1.71 V, 85 C, res and cap low | 7.18 dB | 0.16 dB | -25.8 dB | 3.75 | 0.28 % | 51.6 mA | **5.08 %** | 23.1 mA/us |
+| tt, 1.8 V, 27 C, res high, cap low | 8.20 dB | 0.74 dB | -20.5 dB | 3.81 | 4.86 % | 31.0 mA | **2.76 %** | 13.0 mA/us |
+| tt, 1.8 V, 27 C, res low, cap high | 7.27 dB | 0.17 dB | -24.2 dB | 3.55 | 1.98 % | 47.6 mA | 1.57 % | 19.8 mA/us |
+
+Every locked row that these benches read holds at the crossings. Two project rows do not,
+and both are listed in signoff/pending rather than mended here:
+
+48. **The line pads part at ss with cap low** (7.42 %). The gate pad is a MIM and follows
+    the cap corner, the drain pad is gate oxide and follows the process, so a crossing that
+    moves them apart breaks the match that the five corners keep.
+49. **The hold bias follows the supply** (note 29), so every crossing at 1.71 V with fast
+    or cold devices, or with the resistor away from the process, leaves it 2.8 to 5.1 %
+    from vg. After a power-up the init window charges VGT from the replica, so only a long
+    gap at such a crossing leaves VGT that far off. No wake bench was run at the crossings.
