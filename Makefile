@@ -1,9 +1,3 @@
-# Listral: four-section distributed amplifier, SKY130 hard macro.
-#   make sim    the main job: the S-parameter bench at tt, its figures and doc/plots/sparam_tt.png
-#   make plots  sim, and the wake bench at tt with doc/plots/wake_tt.png
-#   make layout the drawn cells in build/layout (GDS and the merged extraction of da_cell)
-#   make layout-plots  doc/plots/da_cell.png and doc/plots/da_term.png from the built GDS
-#   make test   sets up what it needs, runs the tests, the whole sign-off, and prints signoff/pending
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
@@ -12,7 +6,7 @@ PY      := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 CONFIG  := signoff/listral.toml
-CONFIGS := $(CONFIG) signoff/da_cell.toml signoff/da_term.toml
+CONFIGS := signoff/da_cell.toml signoff/da_term.toml $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -51,7 +45,7 @@ layout-plots: build/layout/da_cell.gds build/layout/da_term.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/da_cell.gds doc/plots/da_cell.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/da_term.gds doc/plots/da_term.png
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) sparam --corner tt --samples 0
 	$(PY) benches/plot_sparam.py build/signoff/listral.sim.sparam/spec/sparam/tt doc/plots/sparam_tt.png
 

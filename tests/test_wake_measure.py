@@ -72,10 +72,14 @@ def test_missing_waveform_is_an_error(tmp_path):
     assert "no waveform file" in out.stderr
 
 
-def test_short_pulse(tmp_path):
-    out = run(tmp_path, cases.short_pulse, "--mode", "short")
+@pytest.mark.parametrize("writer, mode, start", [
+    (cases.short_pulse, "short", 0.30),
+    (cases.powerup_pd_high, "pdstart", 0.98),
+])
+def test_known_settling(tmp_path, writer, mode, start):
+    out = run(tmp_path, writer, "--mode", mode)
     assert out.returncode == 0, out.stderr
-    expected = cases.TAU * math.log(0.30 / 0.05) * 1e9
+    expected = cases.TAU * math.log(start / 0.05) * 1e9
     assert expected - 2.5 <= settle(out) <= expected + 2.5
 
 
@@ -109,11 +113,6 @@ def test_short_pulse_missing_waveform_is_an_error(tmp_path):
     assert "no waveform file" in out.stderr
 
 
-def test_power_up_with_pd_high(tmp_path):
-    out = run(tmp_path, cases.powerup_pd_high, "--mode", "pdstart")
-    assert out.returncode == 0, out.stderr
-    expected = cases.TAU * math.log(0.98 / 0.05) * 1e9
-    assert expected - 2.5 <= settle(out) <= expected + 2.5
 
 
 def test_power_up_reference_is_not_taken_before_pd_rises(tmp_path):
