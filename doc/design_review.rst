@@ -26,8 +26,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - gm*Rs near 0.76, Cs sized so that x stays at most 0.7 at every corner with the
        junction, the plates and the wiring counted; ad, as, pd, ps given for every
        device.
-     - rows stability and ringdown_decay; x of the extracted da_cell (signoff/da_cell.toml,
-       row x_cell)
+     - rows stability and ringdown_decay; row x_source of signoff/da_cell.toml on the
+       extracted cell (unmet at ss_cold, listed in signoff/pending)
    * - R2
      - The wake and pdown benches started with PD high, so the DC solve left VGT near
        0 V and the wake-up measured the recharge of Cac_in, which the product never does.
@@ -42,7 +42,7 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - high
      - The vcas pull-down bounds the steepest fall of the cells' total current at
        32 mA/us at every corner.
-     - rows icell_fall_slope, pd_entry_kick and wake_drain_max
+     - rows pd_entry_slope, pd_entry_kick and wake_drain_max
    * - R4
      - Lch, Cac_out and the VDT decap form a series RLC, and with 3 uH and 1 nF the drain
        sagged under the cascode's saturation at ss_cold.
@@ -82,7 +82,7 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
        drain line made the mismatch worse.
      - medium
      - The same capacitance per section on both lines, with pads inside da_cell (see R12).
-     - row line_match; the line-capacitance table in the design notes
+     - row line_match on the extraction; the crossing ss with cap low misses (listed); the line-capacitance table in the design notes
    * - R10
      - The power-down split did not add up, and the fast-charge switches were not
        counted.
@@ -95,7 +95,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - high
      - A hold bias keeps VGT near vg through any gap, and the power-up init window
        (R11) charges it after reset whatever PD says.
-     - rows vgt_hold and wake_from_pd_start
+     - rows vgt_hold, wake_from_pd_start and wake_after_powerup; the hold bias misses 2 %
+       at three crossings (listed)
    * - S2
      - ngspice puts the noise source at the circuit temperature, so at 85 C the noise
        figure read about 0.8 dB low.
@@ -115,20 +116,22 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - high
      - After reset, wake_seq holds an init window in which the bias runs and the vg path
        is closed whatever PD says.
-     - rows startup_time and powerup_wake (benches powerup and powerup_pdhigh)
+     - rows startup and wake_after_powerup (benches powerup and powerup_pdhigh)
    * - R12
      - The two line sections move in opposite directions over the corners, so no pad on
        the gate line alone keeps them within 5 %.
      - medium
      - MIM pads on both lines inside da_cell, sized from all five corners.
-     - row line_match
+     - row line_match on the extraction; the crossing ss with cap low misses (listed)
    * - R13
      - The x budget left about 3 fF for the drawn source node, and straps or a MIM over
        it could add 10 fF.
      - medium
      - The Rs heads abut M1's source strap, the vcas decap and every other plate stay off
        node s, and x is judged on the extraction.
-     - row x_cell of signoff/da_cell.toml at tt, ss_cold and ff_hot
+     - row x_source of signoff/da_cell.toml at tt, ss_cold and ff_hot. The drawn node s
+       adds 30 to 33 fF and x is 0.870 at ss_cold: unmet after three layout attempts,
+       listed in signoff/pending
    * - R14
      - The model takes its cell from the same netlist as the transistors, so a cell
        fault moves both sides of model_s21_2g alike and cannot fail it.
@@ -140,4 +143,4 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - medium
      - The wake benches gate the tone off where no figure reads it, and each bench's
        time per corner is recorded.
-     - the bench-time table in the design notes; the CI run's time
+     - the bench-time table in the design notes; CI took 19 min 44 s on 8 cores

@@ -24,20 +24,29 @@ Junction areas follow from nf fingers of width W/nf with every source or drain s
 0.29 um long: area = strips*(W/nf)*0.29 and perimeter = strips*2*(W/nf + 0.29) (permod = 1).
 
 Rs is seven res_high_po segments in parallel, each w = 5.73 um (the kit's widest fixed
-width, with the least head resistance per um) and l = 0.5 um (the kit's least length, with
-the least plate capacitance on node s). One segment is 58.8 ohm of heads plus 42.4 ohm of
-body, and seven give 14.46 ohm. The 9 mA over 40.1 um of width is 0.22 mA/um, inside the
+width, with the least head resistance per um) and l = 0.51 um (the least body that Magic's
+rules allow, with the least plate capacitance on node s). One segment is 58.8 ohm of heads
+plus about 43 ohm of body, and seven give 14.52 ohm at tt. The 9 mA over 40.1 um of width is 0.22 mA/um, inside the
 model's 0.5 mA/um. The termination uses the same poly, so the gain follows a ratio of two
 res_high_po values over corners.
 
 Cs is a 2.8 x 2.8 um MIM (17.4 fF at tt, 20.7 fF with cap high). M1's source junction
 (60 fF at tt, 67 to 69 fF at ss) already cancels most of the degeneration loss, so Cs is
-the largest MIM that keeps x = gm*Rs*Csrc/Cgs at most 0.7 at every corner: x = 0.52 at
-tt, 0.68 at ss_cold, 0.57 at ss_hot, 0.45 at ff_cold and 0.41 at ff_hot on the schematic
-(`python3 model/y11.py cell`).
+the largest MIM that kept x = gm*Rs*Csrc/Cgs at most 0.7 at every corner on the schematic
+with its wire-load estimates. Without them the schematic gives x = 0.49 at tt, 0.65 at
+ss_cold, 0.54 at ss_hot, 0.42 at ff_cold and 0.38 at ff_hot (`python3 model/y11.py cell`);
+the extraction gives 0.68 at tt, 0.87 at ss_cold and 0.56 at ff_hot (note 45).
 
 The local vcas decap is two 25 x 25 um MIMs, 2.5 pF at tt: 0.6 ohm at 100 MHz, and small
 enough that the four cells' 10 pF charge within the wake-up window.
+
+### Line pads and coils
+
+Each cell carries a 4.35 um MIM (40 fF) on g and an nfet of 9/0.5 um in three fingers
+(38 fF of gate oxide) on d, so that the gate section (Cgs under degeneration and a MIM) and
+the drain section (M2's drain junction and oxide) move together over the corners (note
+28). The extracted section is 224 fF at tt, so lsec = 50^2 x 224 fF = 560 pH, and the
+cut-off 1/(pi*sqrt(L*C)) is 27.7 GHz at ss_hot.
 
 ### Termination
 
@@ -339,3 +348,24 @@ and both are listed in signoff/pending rather than mended here:
     or cold devices, or with the resistor away from the process, leaves it 2.8 to 5.1 %
     from vg. After a power-up the init window charges VGT from the replica, so only a long
     gap at such a crossing leaves VGT that far off. No wake bench was run at the crossings.
+
+## Run time
+
+Wall time of each bench at each corner in the CI run of commit 4476b9c (`.ci/run`, 8 cores,
+benches running side by side, so each figure includes the load of the others). The whole
+of listral's sign-off took 993 s for the rows and 89 s for the faults, and CI 19 min 44 s.
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias | 361 s | 337 s | 366 s | 365 s | 359 s |
+| powerup_pdhigh | 238 s | 263 s | 259 s | 281 s | 285 s |
+| powerup | 216 s | 210 s | 213 s | 218 s | 220 s |
+| wake | 144 s | 147 s | 154 s | 137 s | 152 s |
+| prbs | 141 s | 142 s | 141 s | 127 s | 128 s |
+| pdown | 108 s | 103 s | 109 s | 113 s | 111 s |
+| wake_pdstart | 38 s | 39 s | 38 s | 39 s | 42 s |
+| wake_short | 36 s | 38 s | 39 s | 37 s | 40 s |
+| ringdown | 32 s | 32 s | 31 s | 32 s | 32 s |
+| noise, linecap, sparam | 1 to 3 s | | | | |
+
+The mismatch runs take 4 to 8 s a sample (bias_mm and power) and 1 to 2 s (sparam).
