@@ -20,13 +20,20 @@ def main(run_dir, out_png):
     if data.shape[1] < 6:
         sys.exit("plot_wake: wake.dat has no RFOUT column")
     t, v, pd, vd = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    starts, amps = wm.cycle_amplitudes(t, v, 0.8e-6, t[-1])
     _, rises, falls = wm.edges(t, pd)
+    if not rises or not falls:
+        sys.exit("plot_wake: no PD pulse in wake.dat")
     fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
-    ax1.plot((starts + wm.T_CYCLE / 2) * 1e6, amps * 1e3)
+
+    # the tone is gated off from 4 us after PD rises to 300 ns before it falls
+    t0 = rises[0] - 0.3e-6
+    for t1, t2 in ((t0, rises[0] + 4e-6), (falls[0] - 0.3e-6, t[-1])):
+        starts, amps = wm.cycle_amplitudes(t, v, t1, t2)
+        ax1.plot((starts + wm.T_CYCLE / 2) * 1e6, amps * 1e3, color="C0")
     ax1.set_ylabel("tone at load (mV)")
-    ax1.set_title("Listral wake bench: PD high from 1 to 3 us, 500 MHz tone")
-    sel = t >= 0.8e-6
+    ax1.set_title(f"Listral wake bench at tt: PD high from {rises[0] * 1e6:.1f} to "
+                  f"{falls[0] * 1e6:.1f} us, 500 MHz tone")
+    sel = t >= t0
     ax2.plot(t[sel] * 1e6, vd[sel])
     ax2.set_ylabel("drain line at RFOUT (V)")
     ax2.set_xlabel("time (us)")

@@ -171,7 +171,9 @@ tests/test_y11.py checks the measurement on a small-signal cell of known values
   signoff/pending. CI (.ci/run) installs the system packages and calls it.
 
 `make plots` also runs the wake bench at tt and writes doc/plots/wake_tt.png, and
-`make layout-plots` draws the two layout PNGs from the built GDS.
+`make layout-plots` draws the two layout PNGs from the built GDS. The four PNGs in
+doc/plots were made by these targets from the design of the results above (extracted core,
+2026-12-20).
 
 ## Sign-off
 
