@@ -134,6 +134,9 @@ if ng > 12020
   let fall20 = (icell[0, ng - 21] - icell[20, ng - 1]) / 20n
   let icell_didt_ma_us = vecmax(fall20[2000, 12000]) * 1e-3
   echo "icell_didt_ma_us = $&icell_didt_ma_us"
+else
+  echo "ERROR: bias bench: the run is too short for the slope window"
+  quit 1
 end
 .endc
 .end

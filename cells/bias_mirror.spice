@@ -117,7 +117,7 @@ XMNCS nc3 pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 XMSS vnh pdb rc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.5 pF holds the sink's gate for far longer than the fall
 XCH vnh vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-* sink, three 2/1 in series: 3.7 uA at tt, 26 mA/us of cell current at ff_cold
+* sink, three 2/1 in series: 3.7 uA at tt, about 25 mA/us of cell current at ff_cold
 XMPD1 pdn vnh pdm vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD2 pdm vnh pdq vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD3 pdq vnh vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

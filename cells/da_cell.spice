@@ -20,7 +20,7 @@ XR5 s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XR6 s vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * Cs, found by this name in model/y11.py: the largest MIM that kept x = gm*Rs*Csrc/Cgs
-* under 0.7 at every corner on the schematic
+* under 0.7 at every corner on the schematic with its wire-load estimates
 XCS s vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * vcas decap: 2.5 pF is a local AC ground for M2 and still charges in the wake-up window
