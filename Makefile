@@ -68,3 +68,12 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# The model's curves at tt, from the model bench's own run: the effect of Cs and the eye.
+.PHONY: model-plots
+MODEL_RUN := build/signoff/listral.sim.model/spec/model/tt/model
+
+model-plots: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PY) model/plot_model.py $(MODEL_RUN) --caption "model bench, tt (signoff sim $(CONFIG) model --corner tt)" \
+		--cs doc/plots/cs_effect.png --eye doc/plots/eye_tt.png
