@@ -369,6 +369,8 @@ def figures(amp, grids, kelvin):
         "s21_100m_tr_db": float(da_model.db(tr_s21[k100])),
         "flat_3g_db": da_model.flatness(f, model_s21, f[0], F_FLAT, f[k100]),
         "flat_3g_tr_db": da_model.flatness(f, tr_s21, f[0], F_FLAT, f[k100]),
+        "gd_1g_ps": 1e12 * da_model.group_delay(f, model_s21)[k1g],
+        "gd_1g_tr_ps": 1e12 * da_model.group_delay(f, tr_s21)[k1g],
         "gd_ripple_3g_ps": 1e12 * da_model.delay_ripple(f, model_s21, F_DELAY_LO, F_FLAT),
         "gd_ripple_3g_tr_ps": 1e12 * da_model.delay_ripple(f, tr_s21, F_DELAY_LO, F_FLAT),
         "nf_1g_db": float(10 * np.log10(model_nf[k1g])),
