@@ -33,7 +33,8 @@ class Parts:
     cell_noise: np.ndarray | None = None
 
     def __post_init__(self):
-        n = len(self.f)
+        self.f = np.asarray(self.f, dtype=float)
+        n = self.f.size
         shapes = {"cell_y": (n, 2, 2), "term_y": (n, 2, 2), "coil_z": (n,), "choke_z": (n,),
                   "cac_z": (n,), "decap_z": (n,)}
         if self.cell_noise is not None:
@@ -45,7 +46,7 @@ class Parts:
             if not np.all(np.isfinite(value)):
                 raise ModelError(f"{name} holds a value that is not finite")
             setattr(self, name, value)
-        if n == 0 or np.any(np.diff(self.f) <= 0) or self.f[0] <= 0:
+        if n == 0 or self.f.ndim != 1 or np.any(np.diff(self.f) <= 0) or self.f[0] <= 0:
             raise ModelError("the frequencies must be positive and rising")
         if not self.kelvin > 0:
             raise ModelError(f"temperature {self.kelvin} K")
