@@ -250,12 +250,10 @@ def test_blocks_give_the_known_noise_correlation(blocks):
 
 def test_blocks_remove_only_cs(blocks):
     eye_grid = blocks["eye"]
-    w = 2 * np.pi * eye_grid["f"]
     # Cs sits on a node of its own in the test cell, so removing it leaves the ports alone
     assert np.allclose(eye_grid["cell_y_nocs"], eye_grid["cell_y"], rtol=1e-6, atol=1e-12)
     assert eye_grid["f"].size == eye.harmonics().size - 1
     assert np.allclose(eye_grid["f"], eye.harmonics()[1:], rtol=1e-6)
-    del w
 
 
 # missing or garbled inputs
