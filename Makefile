@@ -68,3 +68,12 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# The sequencer's self-checking bench, and its OpenROAD flow into build/flow.
+.PHONY: seq flow
+
+seq:
+	sh tb/run_seq.sh
+
+flow:
+	sh flow/run.sh
