@@ -83,10 +83,7 @@ module wake_seq_tb;
         if (rst_n === 1'b1 && ref_init && --ref_init_left == 0) ref_init = 1'b0;
     end
 
-    // release counts
-    // Each fc window is counted in rising edges from fc's rise to its fall, and compared
-    // with the reference's count for the same window when the next one opens. init's window
-    // is counted from the release of reset and compared at the next reset.
+    // release counts, compared when the next window opens
     int  fc_rise_edge = 0;
     int  ref_rise_edge = 0;
     int  fc_count = -1;
@@ -133,8 +130,7 @@ module wake_seq_tb;
         released = 1'b1;
     end
 
-    // Outputs are compared one step after every clock edge and every input change, so that
-    // a wrong level between windows counts too.
+    // levels, one step after every clock edge and input change
     bit armed = 1'b0;
 
     // Icarus 13 reads $isunknown of a concatenation that holds a net as unknown.
@@ -160,8 +156,8 @@ module wake_seq_tb;
 
     // stimulus
     // Inputs change between clock edges, never on one: PD is asynchronous, and an edge at
-    // the same instant makes the count depend on the simulator's event order.
-    // With no edge to wait for, the change stays inside the current cycle.
+    // the same instant makes the count depend on the simulator's event order. With no edge
+    // to wait for, the change stays inside the current cycle.
     task automatic after_edges(int count);
         int ticks_left;
         if (count > 0) begin
