@@ -77,3 +77,12 @@ model-plots: setup layout
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PY) model/plot_model.py $(MODEL_RUN) --caption "model bench, tt (signoff sim $(CONFIG) model --corner tt)" \
 		--cs doc/plots/cs_effect.png --eye doc/plots/eye_tt.png
+
+# The sequencer's self-checking bench, and its OpenROAD flow into build/flow.
+.PHONY: seq flow
+
+seq:
+	sh tb/run_seq.sh
+
+flow:
+	sh flow/run.sh
