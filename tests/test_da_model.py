@@ -220,8 +220,9 @@ def test_blocks_give_the_known_cell_and_parts(blocks):
     assert np.allclose(band["cell_y"][:, 1, 1], g2 * (1j * w * c1 + g1) / node, rtol=1e-5)
     assert np.allclose(band["term_y"], np.array([[1, -1], [-1, 1]]) / 50, rtol=1e-6)
 
-    # the bench parts as benches/lib/passives.spice gives them, lsec = 560 pH
-    half = 280e-12
+    # the bench parts as benches/lib/passives.spice gives them, half a section of cells/listral.spice
+    half = model_bench.line_section_inductance() / 2
+    assert 100e-12 < half < 1e-9
     assert np.allclose(band["coil_z"], 2 * np.pi * 2e9 * half / 10 + 1j * w * half, rtol=1e-5)
     cap = 0.1 + 1j * w * 0.1e-9 + 1 / (1j * w * 10e-9)
     assert np.allclose(band["cac_z"], cap, rtol=1e-5)
