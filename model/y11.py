@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Re(Y11) of one Listral gain cell, simulated with ngspice and against Y11 = 1/Zin,
-Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs), Zs = Rs || Csrc.
-
-Csrc is every capacitance from M1's source node s to ground, so "without Cs" removes the MIM
-alone and M1's junction stays. On an extracted cell, Csrc is the schematic's plus the
-difference that a zero-bias .ac of the two netlists finds on s.
-"""
 import argparse
 import os
 import re
@@ -39,6 +32,150 @@ def y11_formula(f, gm, cgs, rs, csrc, rg=0.0):
 def x_budget(gm, rs, csrc, cgs):
     """x = gm*Rs*Csrc/Cgs: the share of the degeneration loss that the source capacitance cancels."""
     return gm * rs * csrc / cgs
+
+
+# the extended formula
+
+# terms that the formula leaves out, in the order in which they are added to it
+TERMS = {
+    "cascode": "Cgd into the cascode node",
+    "gmbs": "gmbs of M1",
+    "gds": "gds of M1",
+    "body": "Cgb and the body resistors",
+    "charge": "M1's transcapacitances",
+    "m2": "M2 in full",
+    "diffusion": "diffusion resistance",
+}
+
+# what the extended formula reads of each transistor: ngspice's BSIM4 operating point,
+# with rd and rs the drain and source diffusion resistance (rsh*nrd, rsh*nrs)
+DEVICE_VALUES = ("gm", "gmbs", "gds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs",
+                 "cgso", "cgdo", "cgbo", "capbs", "capbd", "rbpb", "rbps", "rbpd", "rbsb", "rbdb", "rd", "rs")
+
+
+class Network:
+    """Nodal admittances at one frequency; node "0" is AC ground."""
+
+    def __init__(self, f):
+        self.w = 2 * np.pi * f
+        self.entries = {}
+
+    def add(self, row, col, y):
+        if row != "0" and col != "0":
+            self.entries[row, col] = self.entries.get((row, col), 0) + y
+
+    def branch(self, a, b, y):
+        for row, col, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            self.add(row, col, sign * y)
+
+    def vccs(self, source, sink, plus, minus, g):
+        """g*(v(plus) - v(minus)) flowing out of node SOURCE and into node SINK."""
+        for row, sign in ((source, 1), (sink, -1)):
+            self.add(row, plus, sign * g)
+            self.add(row, minus, -sign * g)
+
+    def driving_point(self, node):
+        """The admittance into NODE with every other node left to the network."""
+        nodes = sorted({row for row, _ in self.entries}, key=lambda n: n != node)
+        if not nodes or nodes[0] != node:
+            raise Y11Error(f"node {node} is not in the network")
+        index = {n: i for i, n in enumerate(nodes)}
+        y = np.zeros((len(nodes), len(nodes)), dtype=complex)
+        for (row, col), value in self.entries.items():
+            y[index[row], index[col]] += value
+        if len(nodes) == 1:
+            return y[0, 0]
+        return y[0, 0] - y[0, 1:] @ np.linalg.solve(y[1:, 1:], y[1:, 0])
+
+
+def charge_matrix(dev):
+    """BSIM4's intrinsic dQ/dV in rows and columns g, d, s, b; the s row and b column
+    follow from charge conservation."""
+    rows = {"g": [dev["cgg"], dev["cgd"], dev["cgs"]],
+            "d": [dev["cdg"], dev["cdd"], dev["cds"]],
+            "b": [dev["cbg"], dev["cbd"], dev["cbs"]]}
+    rows["s"] = [-(rows["g"][k] + rows["d"][k] + rows["b"][k]) for k in range(3)]
+    return {row: values + [-sum(values)] for row, values in rows.items()}
+
+
+def stamp_mosfet(net, dev, d, g, s, b, name, parts):
+    """One transistor's small-signal model. The formula's part is gm and Cgs; PARTS adds
+    gmbs, gds, cgd, cgb, charge (the whole charge matrix), body (the five body resistors,
+    the junctions behind them) and diffusion."""
+    jw = 1j * net.w
+    if "diffusion" in parts:
+        net.branch(d, f"{name}.d", 1 / dev["rd"])
+        net.branch(s, f"{name}.s", 1 / dev["rs"])
+        d, s = f"{name}.d", f"{name}.s"
+    bp = sb = db = b
+    if "body" in parts:
+        bp, sb, db = f"{name}.bp", f"{name}.sb", f"{name}.db"
+        for one, other, key in ((bp, b, "rbpb"), (bp, sb, "rbps"), (bp, db, "rbpd"), (sb, b, "rbsb"), (db, b, "rbdb")):
+            net.branch(one, other, 1 / dev[key])
+
+    net.vccs(d, s, g, s, dev["gm"])
+    if "gmbs" in parts:
+        net.vccs(d, s, bp, s, dev["gmbs"])
+    if "gds" in parts:
+        net.branch(d, s, dev["gds"])
+
+    net.branch(s, sb, jw * dev["capbs"])
+    net.branch(g, s, jw * dev["cgso"])
+    if "cgd" in parts:
+        net.branch(d, db, jw * dev["capbd"])
+        net.branch(g, d, jw * dev["cgdo"])
+    if "cgb" in parts:
+        net.branch(g, bp, jw * dev["cgbo"])
+
+    if "charge" in parts:
+        matrix = charge_matrix(dev)
+        terminals = {"g": g, "d": d, "s": s, "b": bp}
+        for row, values in matrix.items():
+            for col, value in zip("gdsb", values):
+                net.add(terminals[row], terminals[col], jw * value)
+    else:
+        net.branch(g, s, -jw * dev["cgs"])
+        if "cgd" in parts:
+            net.branch(g, d, -jw * dev["cgd"])
+        if "cgb" in parts:
+            net.branch(g, bp, jw * (dev["cgg"] + dev["cgd"] + dev["cgs"]))
+
+
+def cascode_load(dev):
+    """M2 seen from its source with gate, drain and body at AC ground: its gm + gmbs + gds,
+    and the capacitance of its source row (junction, overlap and intrinsic)."""
+    css = charge_matrix(dev)["s"][2]
+    return dev["gm"] + dev["gmbs"] + dev["gds"], dev["capbs"] + dev["cgso"] + css
+
+
+def y11_extended(f, cell, terms=tuple(TERMS)):
+    """Y11 of the cell's small-signal network: the formula's Rg, Cgs, gm and Rs || Csrc,
+    with TERMS added. CELL holds rg, rs, cpass (the passives' capacitance on s) and the
+    transistors m1 and m2 (DEVICE_VALUES each). With no terms it is the formula itself."""
+    unknown = set(terms) - set(TERMS)
+    if unknown:
+        raise Y11Error(f"unknown terms {', '.join(sorted(unknown))}")
+    m1_parts = {"cascode": {"cgd"}, "gmbs": {"gmbs"}, "gds": {"gds"}, "body": {"cgb", "body"},
+                "charge": {"charge"}, "diffusion": {"diffusion"}}
+    parts = set().union(*(m1_parts.get(t, set()) for t in terms))
+    result = []
+    for one in np.atleast_1d(np.asarray(f, dtype=float)):
+        net = Network(one)
+        gate = "g"
+        if cell["rg"]:
+            net.branch("g", "gi", 1 / cell["rg"])
+            gate = "gi"
+        net.branch("s", "0", 1 / cell["rs"] + 1j * net.w * cell["cpass"])
+        drain = "x" if "cascode" in terms else "0"
+        stamp_mosfet(net, cell["m1"], drain, gate, "s", "0", "m1", parts)
+        if "cascode" in terms and "m2" in terms:
+            stamp_mosfet(net, cell["m2"], "0", "0", "x", "0", "m2",
+                         {"gmbs", "gds", "cgd", "cgb", "charge", "body"} | (parts & {"diffusion"}))
+        elif "cascode" in terms:
+            g_x, c_x = cascode_load(cell["m2"])
+            net.branch("x", "0", g_x + 1j * net.w * c_x)
+        result.append(net.driving_point("g"))
+    return np.array(result) if np.ndim(f) else result[0]
 
 
 # netlists
@@ -94,6 +231,40 @@ def small_values(text, path):
     return values
 
 
+CASCODE_ELEMENTS = ("RG", "CGS", "CGD", "CGB", "GM", "GMB", "GDS", "CCM", "RSS", "RDD", "RS", "CS",
+                    "CJ", "CJD", "RBPB", "RBPS", "RBPD", "RBSB", "RBDB", "GX", "CX")
+
+# the known-value netlist has M2 as a plain load on x, so its one term left out is M2 in full
+CASCODE_TERMS = tuple(term for term in TERMS if term != "m2")
+
+
+def cascode_values(text, path):
+    """The known values of a small-signal cascode netlist, as a cell for y11_extended."""
+    v = {}
+    for _, first, words in element_lines(text):
+        if first not in CASCODE_ELEMENTS:
+            continue
+        position = 5 if first[0] == "G" else 3
+        if len(words) <= position:
+            raise Y11Error(f"{path}: element {first} has no value: {' '.join(words)}")
+        if first in v:
+            raise Y11Error(f"{path}: element {first} appears twice")
+        v[first] = spice_number(words[position])
+    missing = [name for name in CASCODE_ELEMENTS if name not in v]
+    if missing:
+        raise Y11Error(f"{path}: small-signal netlist lacks {', '.join(missing)}")
+
+    m1 = {"gm": v["GM"], "gmbs": v["GMB"], "gds": v["GDS"],
+          "cgg": v["CGS"] + v["CGD"] + v["CGB"], "cgd": -v["CGD"], "cgs": -v["CGS"],
+          "cdg": -v["CGD"] - v["CCM"], "cdd": v["CGD"], "cds": v["CCM"],
+          "cbg": -v["CGB"], "cbd": 0.0, "cbs": 0.0, "cgso": 0.0, "cgdo": 0.0, "cgbo": 0.0,
+          "capbs": v["CJ"], "capbd": v["CJD"], "rbpb": v["RBPB"], "rbps": v["RBPS"], "rbpd": v["RBPD"],
+          "rbsb": v["RBSB"], "rbdb": v["RBDB"], "rd": v["RDD"], "rs": v["RSS"]}
+    m2 = dict.fromkeys(DEVICE_VALUES, 0.0)
+    m2.update(gm=v["GX"], capbs=v["CX"])
+    return {"rg": v["RG"], "rs": v["RS"], "cpass": v["CS"], "m1": m1, "m2": m2}
+
+
 # ngspice
 
 def ngspice(folder, name, deck):
@@ -129,10 +300,10 @@ def ac_lines(freqs, probes):
 
 # mode small
 
-def simulate_small(folder, name, netlist, freqs):
+def simulate_small(folder, name, netlist, freqs, subckt="y11_small"):
     """Y11 of a small-signal netlist (nodes g, d, vss as ports): source at g, d and vss grounded."""
     deck = (f"* Y11 of a small-signal netlist\n{netlist}\n"
-            f"Xdut g 0 0 y11_small\nvin g 0 dc 0 ac 1\n"
+            f"Xdut g 0 0 {subckt}\nvin g 0 dc 0 ac 1\n"
             f".control\nset numdgt=12\n{ac_lines(freqs, ['vin'])}.endc\n.end\n")
     out = ngspice(folder, name, deck)
     return -np.array(ac_currents(out, ["vin"], len(freqs))["vin"])
@@ -163,6 +334,52 @@ def run_small(args, folder):
     if failures:
         raise Y11Error(failures[0])
     print(f"PASS: simulated Re(Y11) matches the formula within {args.tol*100:g} % with and without Cs")
+
+
+# mode extended
+
+def term_table(freqs, cell, simulated, terms):
+    """Re(Y11) after each term is added to the formula, and the share of the gap to the
+    simulated Re(Y11) that the term closes."""
+    steps = [("formula", ())] + [(TERMS[t], tuple(terms[:k + 1])) for k, t in enumerate(terms)]
+    lines = [f"{'Re(Y11), uS':36}" + "  ".join(f"{f / 1e9:>9.2f} GHz{'':5}" for f in freqs)]
+    base = y11_extended(freqs, cell, ()).real
+    gap = simulated.real - base
+    previous = base
+    for label, added in steps:
+        now = y11_extended(freqs, cell, added).real
+        shares = [f"{(now[k] - previous[k]) / gap[k] * 100:+6.1f} %" if added else "" for k in range(len(freqs))]
+        lines.append(f"{('+ ' if added else '') + label:36}"
+                     + "  ".join(f"{now[k] * 1e6:9.3f} {shares[k]:8}" for k in range(len(freqs))))
+        previous = now
+    lines.append(f"{'simulated':36}" + "  ".join(f"{s * 1e6:9.3f}{'':9}" for s in simulated.real))
+    return lines
+
+
+def run_extended(args, folder):
+    path = Path(args.netlist)
+    text = read_netlist(path, "small-signal netlist")
+    if not re.search(r"^\.subckt\s+y11_cascode\s+g\s+d\s+vss\b", text, re.M | re.I):
+        raise Y11Error(f"{path}: expected '.subckt y11_cascode g d vss'")
+    cell = cascode_values(text, path)
+    freqs = np.array(args.freq) * 1e9
+    sim = simulate_small(folder, "cascode", text, freqs, "y11_cascode")
+    model = y11_extended(freqs, cell, CASCODE_TERMS)
+    print(f"small-signal cascode {path}: every term but {TERMS['m2']}")
+    print("\n".join(term_table(freqs, cell, sim, list(CASCODE_TERMS))))
+    failures = []
+    for f, s, m in zip(freqs, sim, model):
+        errors = [abs(s.real - m.real) / max(abs(m.real), 1e-12), abs(s.imag - m.imag) / max(abs(m.imag), 1e-12)]
+        print(f"  {f/1e9:5.2f} GHz  Y11 simulated {s.real*1e6:10.5f} {s.imag*1e6:+11.4f}j uS  "
+              f"extended {m.real*1e6:10.5f} {m.imag*1e6:+11.4f}j uS  differ {errors[0]*100:6.3f} %, {errors[1]*100:6.3f} %")
+        if max(errors) > args.tol and not failures:
+            part = "Re" if errors[0] > args.tol else "Im"
+            failures.append(f"{part}(Y11) mismatch of the extended formula at {f/1e9:g} GHz: simulated "
+                            f"{s.real*1e6:.5f}{s.imag*1e6:+.4f}j uS, extended {m.real*1e6:.5f}{m.imag*1e6:+.4f}j uS, "
+                            f"differ by {max(errors)*100:.3f} % > tolerance {args.tol*100:g} %")
+    if failures:
+        raise Y11Error(failures[0])
+    print(f"PASS: the extended formula matches the simulated Y11 within {args.tol*100:g} %")
 
 
 # mode cell
@@ -203,10 +420,15 @@ def kit_header(corner):
 
 def m1_name(text):
     """The MOSFET whose source is node s (M1), as ngspice names its inner device."""
+    return mosfet_name(text, "s", "M1")
+
+
+def mosfet_name(text, source, label):
+    """The MOSFET whose source is node SOURCE, as ngspice names its inner device."""
     for _, first, words in element_lines(text):
-        if first.startswith("X") and len(words) > 5 and words[3] == "s" and "nfet" in words[5]:
+        if first.startswith("X") and len(words) > 5 and words[3] == source and "nfet" in words[5]:
             return f"m.xc.{first.lower()}.m{words[5].lower()}"
-    raise Y11Error("no MOSFET with its source on node s (M1) in the cell")
+    raise Y11Error(f"no MOSFET with its source on node {source} ({label}) in the cell")
 
 
 def passive_copy(text, path):
@@ -274,17 +496,26 @@ def run_cell(args, folder):
         raise Y11Error(f"Id {args.id*1e3:g} mA not reached for vg 0.5 to 1.6 V (at most {id_axis.max()*1e3:.2f} mA)")
     vg = float(np.interp(args.id, id_axis, vg_axis))
 
-    # operating point
-    names = ["id", "gm", "gmbs", "gds", "cgs", "cgso", "capbs", "vds", "vdsat"]
+    # operating point of both transistors
+    m2 = mosfet_name(text, "x", "M2")
+    device_names = [n for n in DEVICE_VALUES if n not in ("rd", "rs")] + ["nrd", "nrs"]
+    names = ["id", "vds", "vdsat", "vgs"] + device_names
+    probes = [f"@{m1}[{n}]" for n in names] + [f"@{m2}[{n}]" for n in names]
     out = ngspice(folder, "op", f"* operating point\n{header}\n{text}\nXc g d vcas 0 da_cell\nvg g 0 {vg}\n{bias}"
-                  f".control\nset numdgt=10\nop\nprint v(xc.s) v(xc.x) " + " ".join(f"@{m1}[{n}]" for n in names) +
-                  "\n.endc\n.end\n")
-    op = {}
-    for m in re.finditer(r"^(\S+)\s*=\s*(\S+)\s*$", out, re.M):
-        op[m[1].replace(f"@{m1}", "").strip("[]")] = float(m[2])
-    missing = [n for n in names + ["v(xc.s)"] if n not in op]
-    if missing:
-        raise Y11Error(f"the operating point lacks {', '.join(missing)}")
+                  f".control\nset numdgt=10\nop\nprint v(xc.s) v(xc.x) {' '.join(probes)}\n"
+                  f"showmod {m1} : rsh\nshowmod {m2} : rsh\n.endc\n.end\n")
+    values = {m[1]: float(m[2]) for m in re.finditer(r"^(\S+)\s*=\s*(\S+)\s*$", out, re.M)}
+    sheet = [float(v) for v in re.findall(r"^\s*rsh\s+(\S+)\s*$", out, re.M)]
+    missing = [n for n in probes + ["v(xc.s)", "v(xc.x)"] if n not in values]
+    if missing or len(sheet) != 2:
+        raise Y11Error(f"the operating point lacks {', '.join(missing) or 'the diffusion sheet resistance'}")
+    devices = []
+    for name, rsh in zip((m1, m2), sheet):
+        device = {n: values[f"@{name}[{n}]"] for n in names}
+        device["rd"], device["rs"] = rsh * device["nrd"], rsh * device["nrs"]
+        devices.append(device)
+    op, op2 = devices
+    op["v(xc.s)"], op["v(xc.x)"] = values["v(xc.s)"], values["v(xc.x)"]
     gm, cgs, junction = op["gm"], -op["cgs"] + op["cgso"], op["capbs"]
     rs = op["v(xc.s)"] / op["id"]
 
@@ -296,6 +527,7 @@ def run_cell(args, folder):
                       f"* passive capacitance on s\n{header}\n{passive_copy(netlist, path)}\n"
                       f"Xc 0 0 0 0 sp da_cell\nvp sp 0 dc 0 ac 1\n.control\nset numdgt=10\n{ac_lines([f_probe], ['vp'])}.endc\n.end\n")
         passive[label] = -ac_currents(out, ["vp"], 1)["vp"][0].imag / (2 * np.pi * f_probe)
+    # Csrc keeps M1's junction without Cs: only the MIM is removed
     csrc = {label: junction + c for label, c in passive.items()}
 
     # the transistor's own Y11, for reference
@@ -317,11 +549,29 @@ def run_cell(args, folder):
               f"without Cs {passive['without Cs']*1e15:.1f} fF (so Cs is {(passive['with Cs']-passive['without Cs'])*1e15:.1f} fF)"]
     for label in csrc:
         report.append(f"{label}: Csrc {csrc[label]*1e15:.1f} fF, x = gm*Rs*Csrc/Cgs = {x_budget(gm, rs, csrc[label], cgs):.3f}")
-    report.append(f"{'f':>8} {'formula with Cs':>16} {'without Cs':>11} {'simulated with Cs':>18} {'without Cs':>11}   Re(Y11), uS")
+
+    # the extended formula, term by term
+    cells = {label: {"rg": args.rg, "rs": rs, "cpass": passive[label], "m1": op, "m2": op2} for label in csrc}
+    extended = {label: y11_extended(freqs, cell, tuple(TERMS)) for label, cell in cells.items()}
+    g_x, c_x = cascode_load(op2)
+    report += [f"M1: Cgd {(op['cgdo'] - op['cgd'])*1e15:.1f} fF (overlap {op['cgdo']*1e15:.1f}), "
+               f"Cgb {(op['cgbo'] + op['cgg'] + op['cgd'] + op['cgs'])*1e15:.1f} fF, drain junction {op['capbd']*1e15:.1f} fF, "
+               f"transcapacitance Cdg - Cgd {(op['cdg'] - op['cgd'])*1e15:.1f} fF, diffusion {op['rs']:.3f} ohm",
+               f"M2: gm {op2['gm']*1e3:.2f} mS, gmbs {op2['gmbs']*1e3:.2f} mS, gds {op2['gds']*1e3:.2f} mS, Vgs {op2['vgs']:.3f} V, "
+               f"so x is {1/g_x:.2f} ohm with {c_x*1e15:.1f} fF of M2's and {op['capbd']*1e15:.1f} fF of M1's",
+               f"body resistors (rbodymod 1) M1 {', '.join(f'{op[k]:g}' for k in ('rbpb', 'rbps', 'rbpd', 'rbsb', 'rbdb'))} ohm; "
+               f"no gate resistance (rgatemod {'0' if args.rg == 0 else 'given'})"]
+    report.append(f"{'f':>8} {'formula with Cs':>16} {'without Cs':>11} {'extended with Cs':>17} {'without Cs':>11} "
+                  f"{'simulated with Cs':>18} {'without Cs':>11}   Re(Y11), uS")
     for k, f in enumerate(freqs):
         row = [y11_formula(f, gm, cgs, rs, csrc[label], args.rg).real for label in csrc]
+        row += [extended[label][k].real for label in csrc]
         row += [sim[label][k].real for label in csrc]
-        report.append(f"{f/1e9:6.2f} G " + " ".join(f"{v*1e6:{w}.3f}" for v, w in zip(row, (16, 11, 18, 11))))
+        report.append(f"{f/1e9:6.2f} G " + " ".join(f"{v*1e6:{w}.3f}" for v, w in zip(row, (16, 11, 17, 11, 18, 11))))
+    report.append("with Cs, each term added in turn (Re(Y11) and the share of the gap that it closes):")
+    report += term_table(freqs, cells["with Cs"], sim["with Cs"], list(TERMS))
+    worst = max(abs(extended[label][k].real / sim[label][k].real - 1) for label in csrc for k in range(len(freqs)))
+    report.append(f"the extended formula meets the .ac within {worst*100:.3f} % with and without Cs")
 
     if args.extracted:
         drawn_path = Path(args.extracted)
@@ -347,12 +597,15 @@ def run_cell(args, folder):
         print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     else:
         print("\n".join(report))
+    if args.within is not None and worst > args.within:
+        raise Y11Error(f"the extended formula misses the cell's .ac by {worst*100:.2f} % (limit {args.within*100:g} %)")
 
 
 # command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0], formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="Re(Y11) of one Listral gain cell against the formula Y11 = 1/Zin "
+                                     "and its extended form")
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--keep", metavar="DIR", help="keep the decks and logs in DIR (default: a temporary folder, removed)")
     common.add_argument("--freq", type=float, nargs="+", metavar="GHZ",
@@ -361,6 +614,10 @@ def main(argv=None):
     small = sub.add_parser("small", parents=[common], help="a small-signal netlist of known values, simulated against the formula")
     small.add_argument("netlist", help="small-signal netlist (a .subckt y11_small g d vss)")
     small.add_argument("--tol", type=float, default=0.005, help="largest relative difference of Re(Y11) (default 0.005)")
+    extended = sub.add_parser("extended", parents=[common],
+                              help="a small-signal cascode of known values, simulated against the extended formula")
+    extended.add_argument("netlist", help="small-signal netlist (a .subckt y11_cascode g d vss)")
+    extended.add_argument("--tol", type=float, default=0.001, help="largest relative difference of Re and Im(Y11) (default 0.001)")
     cell = sub.add_parser("cell", parents=[common], help="the real cell with the kit's models")
     cell.add_argument("--netlist", default=str(ROOT / "cells/da_cell.spice"))
     cell.add_argument("--limits", default=str(ROOT / "signoff/listral.limits.toml"), help="where the corners are")
@@ -371,10 +628,12 @@ def main(argv=None):
     cell.add_argument("--id", type=float, default=9e-3, help="drain current in A that sets vg (default 9e-3)")
     cell.add_argument("--rg", type=float, default=0.0, help="gate resistance in ohm for the formula (schematic: 0)")
     cell.add_argument("--extracted", metavar="NETLIST", help="an extracted da_cell, judged by its extra capacitance on s")
+    cell.add_argument("--within", type=float, metavar="FRACTION",
+                      help="fail if the extended formula's Re(Y11) differs from the .ac by more than this")
     cell.add_argument("--figures", action="store_true", help="print x and Csrc as 'name = number' lines for sign-off")
     args = parser.parse_args(argv)
     if args.freq is None:
-        args.freq = [0.5, 1, 2, 3] if args.mode == "small" else [0.1, 1, 2, 3, 4]
+        args.freq = {"small": [0.5, 1, 2, 3], "extended": [0.5, 1, 3, 10]}.get(args.mode, [0.1, 1, 2, 3, 4])
     if args.keep:
         folder = Path(args.keep)
         folder.mkdir(parents=True, exist_ok=True)
@@ -383,7 +642,7 @@ def main(argv=None):
         cleanup = tempfile.TemporaryDirectory(prefix="y11_")
         folder = Path(cleanup.name)
     try:
-        (run_small if args.mode == "small" else run_cell)(args, folder)
+        {"small": run_small, "extended": run_extended, "cell": run_cell}[args.mode](args, folder)
     except Y11Error as error:
         print(f"y11: FAIL: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,4 @@
-"""model/y11.py on a small-signal cell of known values: the ngspice .ac Re(Y11) must match
-the formula Y11 = 1/Zin, Zin = Rg + Zs + (1 + gm*Zs)/(j*w*Cgs), Zs = Rs || Csrc, with Cs and
-without it (the script's own netlist copy, in which the junction CJ stays).
-Run: python3 -m pytest -q tests/test_y11.py   (a few seconds; needs ngspice on PATH)
-"""
+import copy
 import importlib.util
 import subprocess
 import sys
@@ -70,3 +66,83 @@ def test_checker_fails_on_a_cell_unlike_its_formula(tmp_path):
     run = run_small(wrong)
     assert run.returncode == 1, f"y11.py passed a circuit unlike its formula:\n{run.stdout}{run.stderr}"
     assert "Re(Y11) mismatch" in run.stderr, run.stderr
+
+
+# the extended formula on a cascode of known values
+
+CASCODE = ROOT / "tests" / "cases" / "y11_cascode.spice"
+CASCODE_TOL = 1e-4
+CASCODE_FREQS = np.array([0.5e9, 1e9, 3e9, 10e9])
+
+
+def run_extended(netlist):
+    return subprocess.run([sys.executable, str(SCRIPT), "extended", str(netlist), "--tol", str(CASCODE_TOL)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+def cascode_text():
+    assert CASCODE.is_file(), f"small-signal netlist missing: {CASCODE.relative_to(ROOT)} does not exist"
+    return CASCODE.read_text()
+
+
+def test_extended_formula_matches_the_cascode():
+    cascode_text()
+    run = run_extended(CASCODE)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0, f"y11.py extended exited {run.returncode}:\n{out}"
+    assert out.count("Y11 simulated") == 4, f"expected 4 frequencies:\n{out}"
+    assert "PASS" in run.stdout, out
+
+
+def test_extended_formula_without_terms_is_the_formula():
+    y11 = y11_module()
+    cell = y11.cascode_values(cascode_text(), CASCODE)
+    m1 = cell["m1"]
+    expected = y11.y11_formula(CASCODE_FREQS, m1["gm"], -m1["cgs"], cell["rs"], cell["cpass"] + m1["capbs"], cell["rg"])
+    got = y11.y11_extended(CASCODE_FREQS, cell, ())
+    assert np.allclose(got, expected, rtol=1e-12), f"extended formula with no terms {got}, formula {expected}"
+
+
+def test_a_slip_in_any_term_is_caught(tmp_path):
+    """Each known value doubled, then negated, in the formula's input must move Y11 off the
+    simulation by more than the tolerance, so that the comparison sees every term."""
+    y11 = y11_module()
+    text = cascode_text()
+    cell = y11.cascode_values(text, CASCODE)
+    simulated = y11.simulate_small(tmp_path, "cascode", text, CASCODE_FREQS, "y11_cascode")
+
+    def error(candidate):
+        model = y11.y11_extended(CASCODE_FREQS, candidate, y11.CASCODE_TERMS)
+        return max(np.max(abs(model.real - simulated.real) / abs(simulated.real)),
+                   np.max(abs(model.imag - simulated.imag) / abs(simulated.imag)))
+
+    assert error(cell) < CASCODE_TOL
+    values = [(None, key) for key in ("rg", "rs", "cpass")]
+    values += [(device, key) for device in ("m1", "m2") for key, value in cell[device].items() if value]
+    unseen = []
+    for device, key in values:
+        for factor in (2, -1):
+            candidate = copy.deepcopy(cell)
+            owner = candidate[device] if device else candidate
+            owner[key] *= factor
+            if error(candidate) <= CASCODE_TOL:
+                unseen.append(f"{device or 'cell'} {key} times {factor}")
+    assert not unseen, f"the comparison does not see: {', '.join(unseen)}"
+
+
+def test_missing_cascode_netlist_fails(tmp_path):
+    run = run_extended(tmp_path / "y11_cascode.spice")
+    assert run.returncode == 1 and "small-signal netlist missing" in run.stderr, run.stdout + run.stderr
+
+
+def test_garbled_cascode_netlist_fails(tmp_path):
+    text = cascode_text()
+    cases = {"dropped": ("CGD gi xi 38f\n", "", "lacks CGD"),
+             "value": ("GMB xi si b si 8.4m", "GMB xi si b si eight", "not a SPICE value"),
+             "cut": ("RBPS b sb 45", "RBPS b sb", "RBPS has no value")}
+    for name, (old, new, says) in cases.items():
+        assert old in text, f"the cascode netlist has no {old!r} to alter"
+        garbled = tmp_path / f"{name}.spice"
+        garbled.write_text(text.replace(old, new))
+        run = run_extended(garbled)
+        assert run.returncode == 1 and says in run.stderr, f"{name}: {run.stdout}{run.stderr}"
