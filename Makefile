@@ -68,3 +68,46 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# touchstone files and the datasheet's curves
+.PHONY: touchstone datasheet-plots sparam-plot nf-plot powerup-plot
+
+CORNERS    := tt ss_cold ss_hot ff_cold ff_hot
+TOUCHSTONE := $(CORNERS:%=build/touchstone/listral_%.s2p)
+NOISE_RUNS := $(CORNERS:%=build/plots/noise_%.done)
+CORE       := $(wildcard cells/*.spice benches/lib/*.spice) build/layout/da_cell.merged.spice build/layout/da_term.gds
+
+# each corner runs in a folder of its own, two at a time
+touchstone: setup layout
+	$(MAKE) -j2 $(TOUCHSTONE)
+
+build/touchstone/listral_%.s2p: benches/sparam.sp benches/touchstone.py $(CORE)
+	signoff sim $(CONFIG) sparam --corner $* --samples 0 --out build/touchstone/run/$*
+	$(PY) benches/touchstone.py build/touchstone/run/$*/spec/sparam/$* $@ --corner $* \
+	  --run "signoff sim $(CONFIG) sparam --corner $* --samples 0 --out build/touchstone/run/$*"
+
+build/plots/noise_%.done: benches/noise.sp $(CORE)
+	signoff sim $(CONFIG) noise --corner $* --samples 0 --out build/plots/noise/$*
+	touch $@
+
+build/plots/powerup_tt.done: benches/powerup.sp build/rtl/wake_seq.vvp $(CORE)
+	signoff sim $(CONFIG) powerup --corner tt --samples 0 --out build/plots/powerup/tt
+	touch $@
+
+sparam-plot: touchstone
+	$(PY) benches/plot_datasheet.py sparam $(foreach c,$(CORNERS),$(c)=build/touchstone/listral_$(c).s2p) \
+	  --out doc/plots/sparam_corners.png
+
+nf-plot: setup layout
+	$(MAKE) -j2 $(NOISE_RUNS)
+	$(PY) benches/plot_datasheet.py nf $(foreach c,$(CORNERS),$(c)=build/plots/noise/$(c)/spec/noise/$(c)) \
+	  --out doc/plots/nf_corners.png
+
+powerup-plot: setup layout
+	$(MAKE) build/plots/powerup_tt.done
+	$(PY) benches/plot_datasheet.py powerup build/plots/powerup/tt/spec/powerup/tt --corner tt --out doc/plots/powerup_tt.png
+
+datasheet-plots:
+	$(MAKE) sparam-plot
+	$(MAKE) nf-plot
+	$(MAKE) powerup-plot

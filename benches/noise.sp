@@ -75,6 +75,14 @@ setplot const
 let nfdb = {$pl}.nfl
 let okf = {$pl}.okl
 setplot $pl
+* NF against frequency for the datasheet plot, once the figures are safe in const
+noise v(p2) V1 dec 20 10meg 10g
+* a sweep ends in its integrated-noise plot, so the spectrum is the plot before it
+setplot previous
+let nf_db = 10*log10(inoise_spectrum^2 / (4*boltz*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata nf_sweep.dat nf_db
 echo "note: termination noise ratio $&ratio_t at $&rterm ohm, source noise ratio $&ratio_r"
 let okall = okt * okr * okf
 if okall > 0.5

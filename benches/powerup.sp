@@ -35,7 +35,7 @@ Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
 .control
 set num_threads=1
 shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
-save v(vgt) v(xdut.vcas) v(init) @m.xdut.xmir.xmn0.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(vgt) v(xdut.vcas) v(init) @m.xdut.xmir.xmn0.msky130_fd_pr__nfet_01v8[id]
 tran 20n $&t_end 0 20n
 linearize
 let n = length(time)
@@ -65,6 +65,11 @@ if vgt_end < 0.5
   echo "ERROR: powerup bench: VGT did not charge"
   quit 1
 end
+
+* waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.dat v(vdd) ir vc_t vg_t
 
 * the last sample with any of the three outside 2 %, by vector arithmetic, since a `when`
 * that finds no crossing would be an error
