@@ -75,7 +75,7 @@ MODEL_RUN := build/signoff/listral.sim.model/spec/model/tt/model
 
 model-plots: setup layout
 	signoff sim $(CONFIG) model --corner tt --samples 0
-	$(PY) model/plot_model.py $(MODEL_RUN) --caption "model bench, tt (signoff sim $(CONFIG) model --corner tt)" \
+	$(PY) model/plot_model.py $(MODEL_RUN) --caption "model bench at tt, extracted cells: signoff sim $(CONFIG) model --corner tt" \
 		--cs doc/plots/cs_effect.png --eye doc/plots/eye_tt.png
 
 # The sequencer's self-checking bench, and its OpenROAD flow into build/flow.

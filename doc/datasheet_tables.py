@@ -98,6 +98,8 @@ def characteristics(values, rows=CHARACTERISTICS):
             span = "30 samples at tt, mean less and plus 3 sigma"
         elif any(" sample" in w for w, _, _, _ in entries):
             span = f"{len(entries)} samples at tt"
+        elif corners == ["tt"] and conditions:
+            span = ""
         elif len(corners) < len(CORNERS):
             span = ", ".join(corners)
         else:

@@ -137,10 +137,11 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
        fault moves both sides of model_s21_2g alike and cannot fail it.
      - medium
      - The da_cell fault is aimed at a project row on the model's own gain.
-     - the da_cell fault, not built yet (listed in signoff/pending)
+     - row model_gain (model.s21_2g_db, 5 to 11 dB) and the fault da_cell_m1_fingers,
+       which fails it
    * - R15
      - Longer holds and a flat extraction could push the sign-off past its time.
      - medium
      - The wake benches gate the tone off where no figure reads it, and each bench's
        time per corner is recorded.
-     - the bench-time table in the design notes; CI took 19 min 44 s on 8 cores
+     - the bench-time table in the design notes; CI took 20 min 12 s on 8 cores

@@ -41,7 +41,7 @@ def cs_effect(folder, out, caption):
     bottom.legend(loc="upper left", fontsize=8)
     bottom.set_ylabel("gate line, mNp a section")
     bottom.set_xlabel("frequency (GHz)")
-    top.set_title(f"Effect of Cs, scikit-rf model: {caption}", fontsize=9)
+    top.set_title(f"Effect of Cs, scikit-rf model\n{caption}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     print("wrote", out)
@@ -73,7 +73,7 @@ def eye_diagram(folder, out, caption):
     axis.set_xlabel("time (ps); dotted: the sampling instant")
     axis.set_ylabel("output / half the height without ISI")
     axis.grid(True, lw=0.3)
-    axis.set_title(f"Eye of 2.5 Gb/s PRBS7, 60 ps edges, scikit-rf model: {caption}\n"
+    axis.set_title(f"Eye of 2.5 Gb/s PRBS7, 60 ps edges, scikit-rf model\n{caption}\n"
                    f"opening {100 * inner / ideal:.1f} % (output inverted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)

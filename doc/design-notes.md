@@ -349,23 +349,177 @@ and both are listed in signoff/pending rather than mended here:
     from vg. After a power-up the init window charges VGT from the replica, so only a long
     gap at such a crossing leaves VGT that far off. No wake bench was run at the crossings.
 
+## Flatness to 4 GHz
+
+50. **flat_4g (stretch) missed at ss_hot**: 1.80 dB with lsec = 560 pH (first attempt, note
+    47, from 2.03 dB at 505 pH). Cause: the droop is not the cells'. The model at ss_hot
+    (`signoff sim ... model --corner ss_hot`, then the model re-run with parts replaced)
+    drooped 1.74 dB at 4 GHz as built, 1.66 dB with Y21 held at its 100 MHz value, 1.49 dB
+    with an ideal cell (a capacitor on each line and a flat gm) and still 1.46 dB with
+    lossless coils. The terminations are 58.5 ohm at ss_hot against lines near 49 ohm, so
+    their reflections add to the gain at low frequency and rotate away above 1 GHz. At
+    ff_cold the terminations are 41.7 ohm and the tilt has the other sign. Fix: lines above
+    50 ohm, centred in the terminations' spread. Attempts (sparam, extracted, five corners),
+    worst flat_4g and its corner: 600 pH 1.64 dB (ss_hot); 640 pH 1.47 dB (ss_hot, ff_cold
+    1.17); 660 pH 1.39 dB (ss_hot, ff_cold 1.28); 680 pH 1.38 dB (ff_cold, ss_hot 1.30).
+    lsec = 670 pH gives 1.34 dB at ss_hot and 1.33 dB at ff_cold, with flat_3g at most
+    0.83 dB, S11 at most -17.6 dB, S22 at most -11.9 dB and mu at least 2.64 (3.72 at
+    560 pH). The ring-down (ff_cold 154 dB, ss_cold 156 dB), the PRBS at ss_hot (no error)
+    and the model at tt (0.08 dB from the transistors) were run again at 670 pH. The
+    crossings above were run at 560 pH.
+
+## The model
+
+The model (model/da_model.py) joins four sections, each one cell's 2x2 Y matrix at its
+operating point with half a line coil on each side of its gate and drain nodes, into one
+scikit-rf Circuit with the terminations (their own 2x2 Y), the VGT and VDT decaps, both
+coupling capacitors and the choke. The bench (model/model_bench.py) simulates every part
+at the corner: the amplifier deck gives the bias blocks' vg, vcas and drain voltages with
+their real loads, S21 at 2 GHz and the transistors' own curves, and the blocks deck gives
+one extracted cell at that point (with and without Cs), da_term and the bench parts. The
+cell's noise is the correlation matrix of its short-circuit noise currents, from four
+.noise runs (i_g, i_d, i_g + i_d and i_g + j*w*L*i_d). Leaving the correlation out moves
+NF at 1 GHz by 0.004 dB at tt.
+
+The model bench of the CI run of commit 2a1c17d, model against transistors:
+
+| model / transistors | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 at 2 GHz (dB) | 7.90 / 7.82 | 7.91 / 7.85 | 7.20 / 7.12 | 8.41 / 8.33 | 7.68 / 7.56 |
+| difference (dB), row model_s21_2g | 0.08 | 0.06 | 0.08 | 0.09 | 0.12 |
+| S21 at 100 MHz (dB) | 7.93 / 7.87 | 8.20 / 8.16 | 7.60 / 7.54 | 7.95 / 7.88 | 7.38 / 7.27 |
+| flatness to 3 GHz (dB) | 0.26 / 0.21 | 0.55 / 0.59 | 0.78 / 0.82 | 0.86 / 0.83 | 0.57 / 0.54 |
+| group delay at 1 GHz (ps) | 60.1 / 60.5 | 66.7 / 67.1 | 70.3 / 70.6 | 48.5 / 48.9 | 52.7 / 53.0 |
+| group-delay ripple, 100 MHz to 3 GHz (ps) | 43.4 / 42.1 | 50.1 / 49.7 | 53.0 / 52.1 | 36.9 / 34.6 | 38.3 / 35.1 |
+| NF at 1 GHz (dB) | 5.38 / 5.39 | 4.54 / 4.54 | 5.90 / 5.90 | 4.80 / 4.80 | 6.15 / 6.15 |
+| eye opening, 2.5 Gb/s PRBS7 (%), model | 93.4 | 95.0 | 95.1 | 93.4 | 90.0 |
+
+51. **The model reads 0.06 to 0.12 dB above the transistors at 2 GHz.** The cell's
+    Y-parameters take vcas as an ideal AC ground, and in listral the four cells share it.
+    With da_core driven from ideal vg and vcas sources (scratch decks), the transistors
+    read 7.750 dB at tt and 7.482 dB at ff_hot against the model's 7.748 and 7.484 dB.
+52. **A one-point .noise sweep makes no integrated-noise plot**, so plots named by number
+    shifted ("no such plot named noise1"). Fix: every noise run sweeps the band, then
+    `setplot previous`, and the table's header and row count are checked. The noise deck's
+    new NF sweep met the same trap.
+53. **Bench parts driven by current sources** left the capacitor nodes floating at DC
+    (singular matrix). Fix: each part sits across a 1 V AC source, and Z = -1/i.
+54. **The first eye stimulus** left samples unset exactly at a ramp's edge and read -468 %
+    on a single pole. Fix: each sample's level comes from its bit and its place in the bit.
+55. **The first eye normalisation**, by |S21(100 MHz)|, read 102.8 % at ff_cold, where S21
+    rises above 100 MHz. Fix: the inner height over the height without ISI, both at the
+    same sampling instant.
+56. **The cell fault had to reach the extraction.** listral simulates the merged
+    extraction of da_cell, so a slip in the schematic alone never reaches the model. The
+    fault da_cell_m1_fingers draws and netlists M1 with 10 fingers instead of 50 in both,
+    so LVS still matches, and the fault remakes the merged netlist. On a patched copy at
+    tt the model's gain fell to -0.47 dB (row model_gain fails) while model_s21_2g stayed
+    at 0.03 dB, as review R14 expects.
+
+Effect of Cs, from the model at tt (`make model-plots` on the CI commit 2a1c17d,
+doc/plots/cs_effect.png): in band, Cs lowers each cell's share of the gate-line loss by
+about 5 % (1.43 to 1.35 mNp a section at 3 GHz), which moves S21 by under 0.002 dB because
+the coils' 7.7 mNp a section dominate. Above the band the cells' share grows with the
+square of frequency, passes the coils' near 7 GHz and reaches 82 against 12 mNp a section
+at 20 GHz, where Cs raises S21 by 0.08 dB.
+
+## Re(Y11) of one cell, term by term
+
+`python3 model/y11.py cell` now also builds the cell's small-signal network from the
+operating point of M1 and M2 and adds its terms one at a time to the formula of the
+specification. The kit's card has rgatemod = 0 (no gate resistance) and rbodymod = 1 with
+no body resistances given, so each takes BSIM4's default of 50 ohm. The nfet_01v8
+subcircuit adds no parasitics, but nrd = nrs = 0.14/W with rsh = 473.2 ohm/sq gives
+0.44 ohm of diffusion resistance on M1 and 0.22 ohm on M2. At tt M1 has Cgs 128.0 fF, Cgd
+37.6 fF, Cgb 29.0 fF, gm 52.3 mS, gmbs 8.35 mS and gds 5.34 mS, and node x is 9.91 ohm
+with 336 fF. Re(Y11) in uS, schematic cell with Cs, each term added to those above it:
+
+| term | tt 1 GHz | tt 3 GHz | ss_cold 1 GHz | ss_cold 3 GHz | ff_hot 1 GHz | ff_hot 3 GHz |
+|---|---|---|---|---|---|---|
+| formula | 1.543 | 13.87 | 1.070 | 9.62 | 1.727 | 15.54 |
+| + Cgd into the cascode node | 3.947 | 35.41 | 3.124 | 28.02 | 4.441 | 39.86 |
+| + gmbs of M1 | 4.032 | 36.18 | 3.334 | 29.91 | 4.453 | 39.96 |
+| + gds of M1 | 4.370 | 39.21 | 3.775 | 33.87 | 4.704 | 42.21 |
+| + Cgb and the body resistors | 5.548 | 49.84 | 4.965 | 44.62 | 5.906 | 53.05 |
+| + M1's transcapacitances | 4.885 | 43.89 | 4.242 | 38.12 | 5.354 | 48.10 |
+| + M2 in full | 4.813 | 43.21 | 4.156 | 37.32 | 5.299 | 47.57 |
+| + diffusion resistance | 4.910 | 44.08 | 4.246 | 38.13 | 5.404 | 48.52 |
+| .ac of the cell | 4.910 | 44.08 | 4.246 | 38.13 | 5.404 | 48.52 |
+
+The Cgd term closes 65 to 74 % of the gap: Miller current through Cgd into node x, whose
+voltage lags behind its 336 fF, adds about w^2*Cgd*Rx*(Cgd + gm_eff*Rx*Cx) with
+Rx = 1/(gm2 + gmbs2 + gds2). The body term (Cgb into the default 50 ohm body resistors)
+adds a third, so its real size for a 150 um device is not known from this model. The
+extended formula meets the .ac within 0.0005 % at 1 and 3 GHz at the three corners, with
+and without Cs (5.203 and 46.71 uS without Cs at tt). tests/test_y11_cell.py holds it to
+the cell, and tests/test_y11.py to a cascode of known values (tests/cases/y11_cascode.spice).
+
+57. **The first extended formula read 13.5 % high** (5.57 against 4.91 uS at 1 GHz, tt).
+    It used two-terminal Cgs, Cgd and Cgb, but BSIM4's charge model is not reciprocal in
+    saturation: Cdg is -38.6 fF where Cgd is -0.6 fF. Fix: the whole charge matrix from
+    the operating point.
+
+## Sequencer, testbench and flow
+
+tb/wake_seq_tb.sv drives 600 PD pulses from a fixed seed (143 shorter than a clock
+period, 242 low phases of 0 to 7 edges, 118 of exactly 8 and 240 longer) and compares
+every fc window's release count, and fc and init after every edge and input change, with
+an event-level reference. Every X or Z sample counts as a failure. The init window is
+checked over 4096 edges with PD low and high, with resets inside the init and fc windows
+and PD falling during reset. flow/run.sh takes rtl/wake_seq.sv through the stock ORFS
+flow (sky130hd, CORNERS = slow fast, ss 1.60 V 100 C and ff 1.95 V -40 C Liberty, both
+outside the supply range on the pessimistic side, HOLD_SLACK_MARGIN 0.1 ns, a 5 % derate
+in the SDC, 100 MHz), then times the routed netlist with OpenSTA one corner at a time and
+runs the routed netlist in the same testbench. The routed block has 68 logic cells (19
+flip-flops) in a 70 x 70 um die.
+
+58. **Yosys's slang front end refuses `posedge pd` beside the reset** ("multiple
+    asynchronous loads unsupported"). Fix: the flow reads the RTL with Yosys's own
+    SystemVerilog reader, which maps `done` to a flip-flop with set and reset; the routed
+    netlist passes the RTL's testbench (row seq_gate_level).
+59. **The first floorplan took 21 detailed-routing passes.** With CORE_UTILIZATION = 30 a
+    met4 strap fell beside init's pin. Fix: an explicit 70 um die and 60 um core, clean on
+    the second pass.
+60. **PD is asynchronous to clk.** The SDC times pd and rst_n as if launched by clk with
+    2 ns of input delay, which bounds their paths. A PD fall close to a clock edge can only
+    move count[0], so the fc window lasts 70 to 80 ns.
+61. **Icarus 13 reads `$isunknown({net, var})` as unknown** when both are known, so the
+    testbench tests each output alone. **OpenSTA 3.1 crashes in max_fanout_violation_count**
+    when the Liberty sets no fanout limit, so the flow counts slew and capacitance
+    violations only (none at either corner).
+62. **No fc window after a reset released with PD high, if PD falls within the next clock
+    period.** done is still set from reset, because no clock edge with PD high has passed.
+    It can only happen in the first clock of the init window, before t_startup, so it is
+    left in the RTL, and the testbench keeps PD falls at least one edge from a reset
+    release.
+
+## Noise below 100 MHz
+
+63. **NF exceeds 9 dB below about 100 MHz** at every corner (19.6 dB at 10 MHz at tt,
+    25.2 dB at ff_hot; it crosses 9 dB between 32 MHz at ss_cold and 100 MHz at ff_hot,
+    `make nf-plot` on the CI commit 2a1c17d). A .noise summary at 10 MHz, tt, puts the largest contributions in
+    bias_ref and bias_mirror. No row covers it (nf_1g is at 1 GHz), and the path into the
+    cells was not traced. The datasheet shows the curve.
+
 ## Run time
 
-Wall time of each bench at each corner in the CI run of commit 4476b9c (`.ci/run`, 8 cores,
-benches running side by side, so each figure includes the load of the others). The whole
-of listral's sign-off took 993 s for the rows and 89 s for the faults, and CI 19 min 44 s.
+Wall time of each bench at each corner in the CI run of commit 2a1c17d (`.ci/run`, 8
+cores, benches running side by side, so each figure includes the load of the others; read
+from the run folders' file times). The whole of listral's sign-off took 946 s for the rows
+and 172 s for the faults, and CI 20 min 12 s.
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| bias | 361 s | 337 s | 366 s | 365 s | 359 s |
-| powerup_pdhigh | 238 s | 263 s | 259 s | 281 s | 285 s |
-| powerup | 216 s | 210 s | 213 s | 218 s | 220 s |
-| wake | 144 s | 147 s | 154 s | 137 s | 152 s |
-| prbs | 141 s | 142 s | 141 s | 127 s | 128 s |
-| pdown | 108 s | 103 s | 109 s | 113 s | 111 s |
-| wake_pdstart | 38 s | 39 s | 38 s | 39 s | 42 s |
-| wake_short | 36 s | 38 s | 39 s | 37 s | 40 s |
-| ringdown | 32 s | 32 s | 31 s | 32 s | 32 s |
-| noise, linecap, sparam | 1 to 3 s | | | | |
+| bias | 317 s | 314 s | 338 s | 342 s | 337 s |
+| powerup_pdhigh | 262 s | 281 s | 268 s | 260 s | 258 s |
+| powerup | 204 s | 235 s | 200 s | 237 s | 228 s |
+| wake | 128 s | 132 s | 131 s | 123 s | 134 s |
+| prbs | 116 s | 134 s | 133 s | 121 s | 121 s |
+| pdown | 114 s | 107 s | 99 s | 97 s | 100 s |
+| model | 7 s | 8 s | 8 s | 10 s | 9 s |
+| flow (no corners) | 137 s | | | | |
+| seq (no corners) | under 1 s | | | | |
 
-The mismatch runs take 4 to 8 s a sample (bias_mm and power) and 1 to 2 s (sparam).
+In the CI run of 4476b9c, wake_pdstart, wake_short and ringdown took 30 to 40 s a corner,
+noise, linecap, sparam and power a few seconds, and the mismatch runs 4 to 8 s a sample
+(bias_mm and power) and 1 to 2 s (sparam). They were not timed again.
