@@ -45,8 +45,9 @@ enough that the four cells' 10 pF charge within the wake-up window.
 Each cell carries a 4.35 um MIM (40 fF) on g and an nfet of 9/0.5 um in three fingers
 (38 fF of gate oxide) on d, so that the gate section (Cgs under degeneration and a MIM) and
 the drain section (M2's drain junction and oxide) move together over the corners (note
-28). The extracted section is 224 fF at tt, so lsec = 50^2 x 224 fF = 560 pH, and the
-cut-off 1/(pi*sqrt(L*C)) is 27.7 GHz at ss_hot.
+28). The extracted section is 224 fF at tt. lsec is 670 pH, which puts the lines at 53 to
+55 ohm, between the terminations' 42 and 59 ohm over the corners (note 50). The cut-off
+1/(pi*sqrt(L*C)) is 25.4 GHz at ss_hot.
 
 ### Termination
 
@@ -319,7 +320,7 @@ schematic of the bias blocks, 2026-12-20, unless another run is named.
 ## Effect of Cs
 
 With the MIM Cs removed from both the schematic and the merged extraction (a scratch
-configuration, sparam extracted), flat_3g moves by at most 0.003 dB: 0.395 against 0.397 dB
+configuration, sparam extracted, with the earlier 560 pH sections), flat_3g moves by at most 0.003 dB: 0.395 against 0.397 dB
 at tt, 0.855 against 0.857 at ss_cold, 1.064 against 1.066 at ss_hot, 0.175 against 0.174
 at ff_hot. S21 at 100 MHz does not move. In this band the gate line's loss is set by the
 coils' Q and the cells' input loss is small either way.
