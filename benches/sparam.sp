@@ -2,7 +2,8 @@ Listral sparam: S-parameters 10 MHz to 20 GHz, 50 ohm ports, stability factor mu
 * each port is a 2 V EMF behind 50 ohm, so the incident wave is 1: S11 = V(p1) - 1, S21 = V(p2)
 * the bands meet at 10^9.7 Hz so that 100 MHz is point 50 of the low band
 * 200 points a decade above 5 GHz so that narrow dips of mu are not stepped over
-* the high band stops at 19.95 GHz, so 20 GHz itself is a one-point run of its own
+* the high band stops at 19.95 GHz, so 20 GHz itself is a one-point run of its own, written
+* to a file of its own so that the touchstone files end there
 .include cells/listral.spice
 .include benches/lib/passives.spice
 .include benches/lib/drivers.spice
@@ -95,6 +96,8 @@ let ok20 = abs(real(ac3.frequency) / 20e9 - 1) lt 1e-6
 * S-parameters for the plot script (frequency, then re/im of each)
 set wr_singlescale
 set wr_vecnames
+setplot ac3
+wrdata sparam_20g.dat s11 s21 s12 s22
 setplot ac2
 wrdata sparam_hi.dat s11 s21 s12 s22
 setplot ac1

@@ -9,14 +9,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ["frequency", "s11", "s11", "s21", "s21", "s12", "s12", "s22", "s22"]
-BANDS = ("sparam_lo.dat", "sparam_hi.dat")
+BANDS = ("sparam_lo.dat", "sparam_hi.dat", "sparam_20g.dat")
+LEAST_POINTS = (2, 2, 1)  # the 20 GHz file is one point
+F_STOP = 20e9            # the sparam bench's last point, where the stability row ends
 
 
 class DataError(Exception):
     pass
 
 
-def read_band(path):
+def read_band(path, least=2):
     """Frequency and S11, S21, S12, S22 from one wrdata file of the sparam bench."""
     if not path.is_file():
         raise DataError(f"{path} does not exist")
@@ -35,7 +37,7 @@ def read_band(path):
         except ValueError:
             raise DataError(f"{path} line {number}: not a number in '{line.strip()}'") from None
     data = np.array(rows)
-    if len(rows) < 2:
+    if len(rows) < least:
         raise DataError(f"{path}: {len(rows)} frequency points")
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path}: a value is not finite")
@@ -56,6 +58,8 @@ def merge(bands):
         if f[k] < f[last] or f[k] <= 0:
             raise DataError(f"frequency {f[k]:.6g} Hz follows {f[last]:.6g} Hz: the grid must rise")
         keep.append(k)
+    if abs(f[keep[-1]] / F_STOP - 1) > 1e-6:
+        raise DataError(f"the grid ends at {f[keep[-1]]:.6g} Hz, not at {F_STOP:.6g} Hz")
     return f[keep], s[keep]
 
 
@@ -97,8 +101,8 @@ def write_touchstone(path, f, s, comments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="A .s2p file from the sparam bench's two wrdata files")
-    parser.add_argument("folder", help="the run folder that holds sparam_lo.dat and sparam_hi.dat")
+    parser = argparse.ArgumentParser(description="A .s2p file from the sparam bench's three wrdata files")
+    parser.add_argument("folder", help="the run folder that holds sparam_lo.dat, sparam_hi.dat and sparam_20g.dat")
     parser.add_argument("out", help="the .s2p file to write")
     parser.add_argument("--corner", required=True, help="the run's corner, a corner of the limits file")
     parser.add_argument("--run", required=True, help="the command that made the run")
@@ -106,7 +110,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
-        f, s = merge([read_band(folder / name) for name in BANDS])
+        f, s = merge([read_band(folder / name, least) for name, least in zip(BANDS, LEAST_POINTS)])
         comments = ["Listral S-parameters, 50 ohm ports at RFIN and RFOUT, with the sparam bench's coupling, choke and decaps",
                     f"corner {corner_text(args.corner, args.limits)}",
                     f"run: {args.run}",

@@ -31,7 +31,8 @@ def bands(folder):
     high = low[-1] * 10 ** (np.arange(121) / 200)
     write_band(folder / "sparam_lo.dat", low)
     write_band(folder / "sparam_hi.dat", high)
-    return np.concatenate([low, high[1:]])
+    write_band(folder / "sparam_20g.dat", np.array([20e9]))
+    return np.concatenate([low, high[1:], [20e9]])
 
 
 def convert(folder, out, corner="ss_cold"):
@@ -92,6 +93,20 @@ def test_garbled_or_missing_data_fails(tmp_path):
     (folder / "sparam_hi.dat").unlink()
     run = convert(folder, folder / "out.s2p")
     assert run.returncode == 1 and "sparam_hi.dat does not exist" in run.stderr, run.stdout + run.stderr
+
+    folder = tmp_path / "short"
+    folder.mkdir()
+    bands(folder)
+    (folder / "sparam_20g.dat").unlink()
+    run = convert(folder, folder / "out.s2p")
+    assert run.returncode == 1 and "sparam_20g.dat does not exist" in run.stderr, run.stdout + run.stderr
+
+    folder = tmp_path / "end"
+    folder.mkdir()
+    f = bands(folder)
+    write_band(folder / "sparam_20g.dat", np.array([f[-2]]))
+    run = convert(folder, folder / "out.s2p")
+    assert run.returncode == 1 and "not at 2e+10 Hz" in run.stderr, run.stdout + run.stderr
 
     folder = tmp_path / "corner"
     folder.mkdir()
