@@ -1,25 +1,23 @@
-Listral bias bench: bias_ref, bias_mirror and wake_seq with four da_cell as the load
-* copy a starts on, goes down at 2 us and wakes at 22 us; copy b starts with pd high and stays
-* there, so its vgt against copy a's vg is the hold error
-.include benches/lib/wake_seq.spice
+Listral bias bench: bias_ref and bias_mirror with four da_cell as the load, through one power-down
+* copy A starts on, goes down at 0.3 us for t_pd_min (5 us) and wakes through a fast-charge
+* window; copy B has PD high from its operating point, so its VGT against copy A's vg is the
+* hold error and its supply current the settled power-down current
 
 Vdd vdd 0 {vdd}
-* The clock stops during PD, as the datasheet asks of the host, and runs again from 0.5 us
-* before PD falls. Two bursts in series, since only one of them toggles at a time.
-Vclk clks clkb pulse(0 {vdd} 2n 50p 50p 4.95n 10n 250)
-Vclkb clkb 0 pulse(0 {vdd} 21.502u 50p 50p 4.95n 10n)
-Vpd pds 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
-Vrst rsts 0 {vdd}
-
-* bench drivers on their own rail, each through a kit buffer
 Vio vio 0 {vdd}
+Vpd pds 0 pwl(0 0 0.3u 0 0.3001u {vdd} 5.3u {vdd} 5.3001u 0)
 Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 * pin and wiring load of the macro's PD input
 Cpd pd 0 1p
-Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
-Xdrst rsts 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
-Xw clk rstn pd fc initq vdd 0 wake_seq_a
-* init as the sequencer holds it after its window
+
+* fc as the sequencer makes it, nor(pd, done), through its output cell: done falls inside
+* the power-down and rises 80 ns after PD falls, the eight clocks of the window when PD
+* falls on a clock edge. The sequencer and its clock are left out, since the clock's edges
+* cost more than the whole analog run; the count itself is checked by the seq bench.
+Vdone dones 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 5.382u 0 5.3821u {vdd})
+Xddone dones 0 0 vio vio done sky130_fd_sc_hd__buf_2
+Xfc pd done 0 0 vdd vdd fcn sky130_fd_sc_hd__nor2_1
+Xdfc fcn 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
 
 * copy A
@@ -36,7 +34,7 @@ Xc2 gl dl vcas 0 da_cell
 Xc3 gl dl vcas 0 da_cell
 Xc4 gl dl vcas 0 da_cell
 
-* copy B: PD held high from the operating point on
+* copy B: PD held high from the operating point on; its cells' drains on Vdc, outside Vicell and Vddb
 Vddb vddb 0 {vdd}
 Xdpdb vio 0 0 vio vio pdb sky130_fd_sc_hd__buf_2
 Xdfcb 0 0 0 vddb vddb fcb sky130_fd_sc_hd__buf_2
@@ -45,114 +43,129 @@ Xrefb vddb 0 pdb initb irefb bias_ref
 Xmirb vddb 0 pdb fcb initb irefb vgtb vcasb bias_mirror
 Cgtb vgtb 0 3n
 Rgtb vgtb glb 50
-Xd1 glb vddb vcasb 0 da_cell
-Xd2 glb vddb vcasb 0 da_cell
-Xd3 glb vddb vcasb 0 da_cell
-Xd4 glb vddb vcasb 0 da_cell
+Xd1 glb dcell vcasb 0 da_cell
+Xd2 glb dcell vcasb 0 da_cell
+Xd3 glb dcell vcasb 0 da_cell
+Xd4 glb dcell vcasb 0 da_cell
+
+.options klu
 
 .control
 set num_threads=1
-shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
-save v(vgt) v(vcas) v(pd) v(fc) v(vgtb) i(Vdd) i(Viref) i(Vicell)
-* sentinels: a measure that fails keeps the old value, so each is preset and tested;
-* measures print nothing (> /dev/null): only the figures below are in "name = number" form
-let bad = -1e30
-let iref_a = bad
-let ib_on = bad
-let vg_on = bad
-let vcas_on = bad
-let icell_on = bad
-let t90 = bad
-let t10 = bad
-let ib_pd = bad
-let vg_hold_end = bad
-let tfcf = bad
-let vcas_fin = bad
-let vgtb_end = bad
-tran 1n 26u 0 2n
-let ib = -i(Vdd)
-let icell = i(Vicell)
-* ---- on, 1.5..2 us (copy A's bias blocks alone on Vdd; cells on Vdc)
-meas tran iref_a avg i(Viref) from=1.5u to=2u > /dev/null
-meas tran ib_on avg ib from=1.5u to=2u > /dev/null
-meas tran vg_on avg v(vgt) from=1.5u to=2u > /dev/null
-meas tran vcas_on avg v(vcas) from=1.5u to=2u > /dev/null
-meas tran icell_on avg icell from=1.5u to=2u > /dev/null
-* ---- PD rises at 2 us: the cells' current, 90 % to 10 %, and its steepest slope
-let icn = icell / icell_on
-meas tran t90 when icn=0.9 fall=1 from=2u > /dev/null
-meas tran t10 when icn=0.1 fall=1 from=2u > /dev/null
-* ---- power-down current over the last 5 us of the hold, and VGT at its end
-meas tran ib_pd avg ib from=17u to=22u > /dev/null
-meas tran vg_hold_end avg v(vgt) from=21.9u to=22u > /dev/null
-* ---- wake at 22 us: fc falls after 8 clocks; vcas to within 2 % of its final value
-meas tran tfcf when v(fc)=0.9 fall=1 from=21u > /dev/null
-meas tran vcas_fin avg v(vcas) from=25.5u to=26u > /dev/null
-let verr = abs(v(vcas) - vcas_fin) / vcas_fin
-* the last sample after fc falls with vcas outside 2 %: vector arithmetic, not a measure,
-* since a `when` that finds no crossing is an error even where vcas never left the band
-let late = (time gt tfcf) * (verr gt 0.02)
-let tlast = vecmax(late * time)
-* ---- hold bias: copy B (PD high from its operating point) against copy A's vg
-meas tran vgtb_end avg v(vgtb) from=25u to=26u > /dev/null
-if iref_a > bad
-  let iref_ua = iref_a*1e6
-  echo "iref_ua = $&iref_ua"
-end
-if ib_on > bad
-  let idd_on_ma = ib_on*1e3
-  echo "idd_on_ma = $&idd_on_ma"
-end
-if vg_on > bad
-  echo "vg_v = $&vg_on"
-end
-if vcas_on > bad
-  echo "vcas_v = $&vcas_on"
-end
-if ib_pd > bad
-  let idd_pd_ua = ib_pd*1e6
-  echo "idd_pd_ua = $&idd_pd_ua"
-end
-if tfcf > bad
-  if vcas_fin > bad
-    let vcas_settle_ns = 0
-    if tlast > tfcf
-      let vcas_settle_ns = (tlast - tfcf)*1e9
-    end
-    echo "vcas_settle_ns = $&vcas_settle_ns"
-  end
-end
-if vg_hold_end > bad
-  if vg_on > bad
-    let vgt_droop_pct = abs(vg_hold_end - vg_on)/vg_on*100
-    echo "vgt_droop_pct = $&vgt_droop_pct"
-  end
-end
-if t10 > bad
-  if t90 > bad
-    let icell_fall_ns = (t10 - t90)*1e9
-    echo "icell_fall_ns = $&icell_fall_ns"
-  end
-end
-if vgtb_end > bad
-  if vg_on > bad
-    let vgt_hold_err_pct = abs(vgtb_end - vg_on)/vg_on*100
-    echo "vgt_hold_err_pct = $&vgt_hold_err_pct"
-  end
-end
+save v(pd) v(fc) v(vgt) v(vcas) v(vgtb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
+tran 1n 6.4u 0 2n
 
-* Steepest fall of the cells' current over any 20 ns, on a 1 ns grid. 20 ns is a third of
-* the choke's L/R into the 25 ohm drain node, so a glitch of a few uA at the PD edge, which
-* the choke does not pass, is not read as a slope.
-linearize icell
-let ng = length(icell)
-if ng > 12020
-  let fall20 = (icell[0, ng - 21] - icell[20, ng - 1]) / 20n
-  let icell_didt_ma_us = vecmax(fall20[2000, 12000]) * 1e-3
-  echo "icell_didt_ma_us = $&icell_didt_ma_us"
-else
-  echo "ERROR: bias bench: the run is too short for the slope window"
+* uniform 1 ns grid; figures from vector arithmetic, since a failed .meas keeps an old value
+linearize v(pd) v(fc) v(vgt) v(vcas) v(vgtb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
+let n = length(time)
+if n < 6401
+  echo "ERROR: bias bench: the transient stopped early"
   quit 1
 end
+let vhi = vecmax(v(pd))
+let big = 1
+let vc = v(vcas)
+let ib = -i(Vdd)
+let icell = i(Vicell)
+
+* on, 0.1 to 0.3 us: copy A from its operating point, whose halves agree within 0.2 %
+let iref_on = mean(i(Viref)[100,300])
+let ib_on = mean(ib[100,300])
+let vg_on = mean(v(vgt)[100,300])
+let vcas_on = mean(vc[100,300])
+let icell_on = mean(icell[100,300])
+let icell_a = mean(icell[100,200])
+let icell_b = mean(icell[200,300])
+let vcas_a = mean(vc[100,200])
+let vcas_b = mean(vc[200,300])
+let okon = (abs(icell_a / icell_b - 1) lt 0.002) * (abs(vcas_a / vcas_b - 1) lt 0.002) * (icell_on gt 1m)
+if okon < 0.5
+  echo "ERROR: bias bench: copy A is not settled on before PD rises"
+  quit 1
+end
+
+* PD's edges at the pin
+let pdhi = v(pd) gt vhi / 2
+let tpdr = vecmin(time + big * (1 - pdhi))
+let tpdf = vecmax(time * pdhi)
+let okpd = (tpdr gt 0.29u) * (tpdr lt 0.31u) * (tpdf gt 5.29u) * (tpdf lt 5.31u)
+if okpd < 0.5
+  echo "ERROR: bias bench: PD does not rise at 0.3 us and fall at 5.3 us at the pin"
+  quit 1
+end
+
+* PD rises: the cells' current, 90 % to 10 %, and its steepest fall over any 20 ns on the
+* 1 ns grid from the PD edge to the end of the power-down. 20 ns is a third of the choke's
+* L/R into the 25 ohm drain node, so a glitch of a few uA at the PD edge, which the choke
+* does not pass, is not read as a slope.
+let icn = icell / icell_on
+let inpd = (time gt tpdr) * (time lt tpdf)
+let t90 = vecmin(time + big * (1 - inpd * (icn lt 0.9)))
+let t10 = vecmin(time + big * (1 - inpd * (icn lt 0.1)))
+if t10 > tpdf
+  echo "ERROR: bias bench: the cells' current does not fall under 10 % during PD"
+  quit 1
+end
+let icell_fall_ns = (t10 - t90) * 1e9
+let kr = floor(tpdr / 1n) + 1
+let kf = floor(tpdf / 1n) - 21
+let fall20 = (icell[kr, kf] - icell[kr + 20, kf + 20]) / 20n
+let icell_didt_ma_us = vecmax(fall20) * 1e-3
+
+* vcas empty and VGT's droop at the end of the power-down
+let kend = floor(tpdf / 1n) - 2
+let vcas_pd = vc[kend]
+if vcas_pd > 0.05
+  echo "ERROR: bias bench: vcas is not empty when PD falls"
+  quit 1
+end
+let vgt_droop_pct = abs(v(vgt)[kend] - vg_on) / vg_on * 100
+
+* wake: fc falls after its window; vcas to within 2 % of its on value, the last sample
+* outside the band from fc's fall to the end of the run
+let fchi = v(fc) gt vhi / 2
+let tfcf = vecmax(time * fchi)
+let okfc = (tfcf - tpdf gt 50n) * (tfcf - tpdf lt 120n)
+if okfc < 0.5
+  echo "ERROR: bias bench: no fast-charge window after PD falls"
+  quit 1
+end
+let verr = abs(vc - vcas_on) / vcas_on
+let late = (time gt tfcf) * (verr gt 0.02)
+let tlast = vecmax(late * time)
+let vcas_settle_ns = 0
+if tlast > tfcf
+  let vcas_settle_ns = (tlast - tfcf) * 1e9
+end
+
+* copy B from its operating point: VGT and the supply current over 0.1 us to the end, whose
+* first and last 1.5 us agree
+let vgtb = v(vgtb)
+let ibb = -i(Vddb)
+let vgtb_a = mean(vgtb[100,1600])
+let vgtb_b = mean(vgtb[n - 1501, n - 1])
+let ipd_a = mean(ibb[100,1600])
+let ipd_b = mean(ibb[n - 1501, n - 1])
+let okb = (abs(vgtb_b / vgtb_a - 1) lt 2e-4) * (abs(ipd_b / ipd_a - 1) lt 0.02) * (ipd_a gt 0)
+if okb < 0.5
+  echo "ERROR: bias bench: copy B is not settled in power-down"
+  quit 1
+end
+let vgt_hold_err_pct = abs(mean(vgtb[100, n - 1]) - vg_on) / vg_on * 100
+let idd_pd_ua = mean(ibb[100, n - 1]) * 1e6
+
+let iref_ua = iref_on * 1e6
+let idd_on_ma = ib_on * 1e3
+echo "iref_ua = $&iref_ua"
+echo "idd_on_ma = $&idd_on_ma"
+echo "vg_v = $&vg_on"
+echo "vcas_v = $&vcas_on"
+echo "idd_pd_ua = $&idd_pd_ua"
+echo "vcas_settle_ns = $&vcas_settle_ns"
+echo "vgt_droop_pct = $&vgt_droop_pct"
+echo "icell_fall_ns = $&icell_fall_ns"
+echo "vgt_hold_err_pct = $&vgt_hold_err_pct"
+echo "icell_didt_ma_us = $&icell_didt_ma_us"
+quit 0
 .endc
 .end

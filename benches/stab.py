@@ -331,27 +331,27 @@ Xc4 gl dcell vcas 0 da_cell
 
 def step_deck(header, netlist):
     return f"""Listral stab: the mirror-ready path through a short and a long power-down
-{includes(header, netlist)}.include "{ROOT}/benches/lib/wake_seq.spice"
-
+{includes(header, netlist)}
 Vdd vdd 0 {{vdd}}
 Vio vio 0 {{vdd}}
 * PD for 300 ns, while vcas is still up, then for 4 us
 Vpd pds 0 pwl(0 0 0.2u 0 0.2001u {{vdd}} 0.5u {{vdd}} 0.5001u 0 1.5u 0 1.5001u {{vdd}} 5.5u {{vdd}} 5.5001u 0)
-* the clock stops during the long power-down and runs again 0.5 us before PD falls
-Vclk clks clkb pulse(0 {{vdd}} 2.5n 100p 100p 4.9n 10n 170)
-Vclkb clkb 0 pulse(0 {{vdd}} 5.0025u 100p 100p 4.9n 10n)
 Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
-Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
-Xdrst vio 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
-Xseq clk rstn pd fc initq vdd 0 wake_seq_a
+* fc as the sequencer makes it, nor(pd, done), through its output cell. done falls inside
+* each power-down and rises on the eighth clock edge after PD falls, 72.5 ns with the bench
+* clock's phase. The sequencer and its clock are left out: the clock's edges cost most of
+* the run, and nothing analog sees them.
+Vdone dones 0 pwl(0 {{vdd}} 0.3u {{vdd}} 0.3001u 0 0.5725u 0 0.5726u {{vdd}} 3u {{vdd}} 3.0001u 0 5.5725u 0 5.5726u {{vdd}})
+Xddone dones 0 0 vio vio done sky130_fd_sc_hd__buf_2
+Xfc pd done 0 0 vdd vdd fcn sky130_fd_sc_hd__nor2_1
+Xdfc fcn 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
 {STEP_LOAD}
 Xref vdd 0 pd init iref bias_ref
 Xmir vdd 0 pd fc init iref vgt vcas bias_mirror
 
 .control
-shell cp {ROOT}/build/rtl/wake_seq.vvp wake_seq.vvp
 save pd xmir.vbp xmir.rdy vcas
 tran 0.1n 6.5u 0 1n
 linearize pd xmir.vbp xmir.rdy vcas
@@ -367,8 +367,6 @@ quit 0
 def step_figures(folder, header, netlist, vdd):
     work = folder / "step"
     work.mkdir(parents=True, exist_ok=True)
-    if not (ROOT / "build/rtl/wake_seq.vvp").is_file():
-        raise StabError("build/rtl/wake_seq.vvp is missing: make rtl")
     ngspice(work, "step", step_deck(header, netlist))
     t, pd, vbp, rdy, _ = read_columns(work / "step.dat", ["time", "pd", "xmir.vbp", "xmir.rdy", "vcas"])
     return step_measure(t, pd, vbp, rdy, vdd)
@@ -471,7 +469,7 @@ Xmir vdd 0 pd fc init irefm vgt vcas bias_mirror
 
 .control
 save pd xmir.hn
-tran 2n 21u 0 2n
+tran 2n 9u 0 2n
 linearize pd xmir.hn
 set wr_singlescale
 set wr_vecnames
@@ -533,7 +531,7 @@ def run(folder, header, netlist, vdd):
     values["rdy_ringing"] = max(values["rdy_ringing_short"], values["rdy_ringing_long"])
     values["vbp_overshoot_pct"] = max(values["vbp_overshoot_short_pct"], values["vbp_overshoot_long_pct"])
 
-    for label, ramp, end, step in (("fast", 1e-6, 20e-6, 2e-9), ("slow", 1e-3, 1.1e-3, 100e-9)):
+    for label, ramp, end, step in (("fast", 1e-6, 12e-6, 2e-9), ("slow", 1e-3, 1.1e-3, 500e-9)):
         settle, final, supply = startup_time(folder, header, netlist, label, ramp, end, step)
         values[f"ref_start_{label}_us"] = settle * 1e6
         values[f"iref_{label}_ua"] = final * 1e6
