@@ -34,7 +34,7 @@ Xc4 gl dl vcas 0 da_cell
 .control
 set num_threads=1
 save v(vcas) v(fc) i(Vicell)
-tran 0.1n 210n 0 0.1n
+tran 0.1n 210n 0 0.2n
 
 * uniform 0.1 ns grid, figures from index ranges (no .meas lines to leak)
 linearize v(vcas) v(fc) i(Vicell)
