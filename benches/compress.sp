@@ -1,6 +1,9 @@
 Listral compress: output 1-dB compression at 1 GHz from a tone stepped up 1 dB every 5 ns
-* the source's available power starts at -24 dBm and rises to +10 dBm; benches/compress_fit.py
+* the source's available power starts at -24 dBm and rises to +3 dBm; benches/compress_fit.py
 * fits the fundamental in the last 3 ns of each step
+* The steps end 5 dB above the highest compression point over the corners (ff_cold, between
+* -3 and -2 dBm), since no figure reads a step past it. A part that compresses later fails
+* the fit instead of passing.
 .include cells/listral.spice
 .include benches/lib/passives.spice
 .include benches/lib/drivers.spice
@@ -10,6 +13,8 @@ Listral compress: output 1-dB compression at 1 GHz from a tone stepped up 1 dB e
 .param t0 = 5n
 * EMF amplitude for -24 dBm available from 50 ohm: sqrt(8*50*1e-3*10^(-24/10))
 .param a0 = 0.039905
+
+.options klu
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
@@ -30,8 +35,8 @@ Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
 .control
 set num_threads=1
 save p2 rfout xdut.xcore.dt xdut.xcore.d1 xdut.xcore.d2 xdut.d3 xdut.xcore.d4 xdut.vcas
-* 35 steps after t0
-tran 5p 180n 0 5p
+* 28 steps after t0
+tran 5p 145n 0 5p
 linearize p2 rfout xdut.xcore.dt xdut.xcore.d1 xdut.xcore.d2 xdut.d3 xdut.xcore.d4 xdut.vcas
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ import numpy as np
 F0 = 1e9
 T0 = 5e-9
 TSTEP = 5e-9
-STEPS = 35
+STEPS = 28
 P_FIRST_DBM = -24.0
 FIT_WINDOW = 3e-9
 LOAD_OHM = 50.0

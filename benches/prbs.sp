@@ -5,6 +5,8 @@ Listral prbs: 2.5 Gb/s PRBS7 through the amplifier, every bit recovered
 .include benches/lib/passives.spice
 .include benches/lib/drivers.spice
 
+.options klu
+
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 Xidle pd fc init vdd vio 0 logic_idle
@@ -27,7 +29,8 @@ set num_threads=1
 shell python3 $ROOT/benches/prbs_check.py --write-pwl prbs_in.txt
 save p2 rfout xdut.xcore.dt xdut.xcore.d1 xdut.xcore.d2 xdut.d3 xdut.xcore.d4 xdut.vcas
 * 381 bits from 1 ns end at 153.4 ns; 2 ns more for the amplifier's delay
-tran 2p 156n 0 2p
+* The step is held at 5 ps, where a 2 ps cap read the drain peaks 0.14 mV lower at tt.
+tran 2p 156n 0 5p
 let npts = length(p2)
 let tlast = time[npts - 1]
 if tlast < 156n - 1p

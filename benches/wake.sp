@@ -3,15 +3,22 @@ Listral wake: 500 MHz tone through a power-down of t_pd_min, then the wake-up
 .include benches/lib/passives.spice
 .include benches/lib/wake_seq.spice
 
-* PD rises at 0.5 us and is held for t_pd_min; the tone is gated off from the end of the
-* turn-off to the last 300 ns of the hold, where no figure reads it
-.param t_rise = 0.5u
+* PD rises at 0.25 us and is held for t_pd_min. The tone is gated off 2.5 us after PD rises,
+* when the cells carry about a tenth of their current at tt, until the last 300 ns of the
+* hold. The drain line peaks 100 to 160 ns after PD rises at the five corners, and the run
+* checks that the drain line after the gate-off, plus the tone's last amplitude, stays below
+* that peak.
+.param t_rise = 0.25u
 .param t_pd_min = 5u
 .param t_fall = {t_rise + t_pd_min}
-.param t_gate_off = {t_rise + 4u}
+.param t_gate_off = {t_rise + 2.5u}
 .param t_gate_on = {t_fall - 300n}
 .param t_end = {t_fall + 600n}
 .csparam t_end = {t_end}
+.csparam t_gate_off = {t_gate_off}
+.csparam t_gate_on = {t_gate_on}
+
+.options klu
 
 Vdd vdd 0 {vdd}
 
@@ -34,10 +41,11 @@ Vpd pds 0 pwl(0 0 {t_rise} 0 {t_rise + 100p} {vdd} {t_fall} {vdd} {t_fall + 100p
 * bench clock and sequencer
 * init is held low by an output cell: the run starts from the on operating point, long after
 * the power-up window (the powerup benches cover it), so the sequencer's own init is left open
-* the clock stops during PD, as the datasheet asks of the host, and runs again from 0.5 us
-* before PD falls: two bursts in series
-Vclk clks clkb pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n 70)
-Vclkb clkb 0 pulse(0 {vdd} {t_fall - 0.5u + 2.5n} 100p 100p 4.9n 10n)
+* The clock runs only where the sequencer reads it: through the power-on reset, which
+* Icarus takes only on a clock edge, and from 50 ns before PD falls to past the fast-charge
+* window. Every edge is a breakpoint of the whole transient.
+Vclk clks clkb pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n 5)
+Vclkb clkb 0 pulse(0 {vdd} {t_fall - 50n + 2.5n} 100p 100p 4.9n 10n 20)
 Vrst rsts 0 {vdd}
 * bench drivers on their own rail, each through a kit buffer
 Vio vio 0 {vdd}
@@ -55,9 +63,9 @@ set num_threads=1
 shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
 save out pd rfout
 
-* The time step is left to the truncation error, up to 1 ns, so that it grows while the
+* The time step is left to the truncation error, up to 5 ns, so that it grows while the
 * tone is gated off. The measurement fits every cycle that it reads from the raw points.
-tran 20p $&t_end 0 1n
+tran 20p $&t_end 0 5n
 
 * no .meas: its own output lines would read as figures
 let npts = length(v(rfout))
@@ -67,6 +75,20 @@ if tlast < t_end - 1n
   quit 1
 end
 let vdmax = vecmax(v(rfout))
+
+* gate-off check
+* The tone's amplitude only falls with the cells' current, so the drain line after the
+* gate-off plus the amplitude of the last 20 ns before it bounds what the tone would add.
+let last = (time ge t_gate_off - 20n) * (time lt t_gate_off)
+let tone_amp = (vecmax(v(rfout) * last) + vecmax((10 - v(rfout)) * last) - 10) / 2
+let quiet = (time ge t_gate_off + 30n) * (time lt t_gate_on)
+let bound = vecmax(v(rfout) * quiet) + tone_amp
+if bound >= vdmax
+  echo "ERROR: wake bench: the drain line after the tone's gate-off may exceed vd_max_v"
+  echo "bound $&bound V, tone amplitude at the gate-off $&tone_amp V"
+  quit 1
+end
+echo "note: after the gate-off the drain line and the tone's last amplitude reach $&bound V"
 echo "vd_max_v = $&vdmax"
 wrdata wake.dat v(out) v(pd) v(rfout)
 quit 0

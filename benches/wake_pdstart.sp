@@ -15,15 +15,18 @@ Listral wake_pdstart: wake-up from an operating point solved with PD high, again
 .param t_end = {t_fall + 1u}
 .csparam t_end = {t_end}
 
+* no .options klu: with KLU the time step collapsed again and again in the PD-high state, and
+* the run at tt took five times as long
+
 Vdd vdd 0 {vdd}
 
-* tone, 100 mV p-p EMF behind 50 ohm for each copy
-Vt tone 0 sin(0 50m 500meg)
+* tone, 100 mV p-p EMF behind 50 ohm for each copy, gated on at a zero crossing 300 ns
+* before PD falls; the on-state copy's reference is read at the end of the run
 Venv env 0 pwl(0 0 {t_gate_on} 0 {t_gate_on + 10n} 1)
-Bs s1 0 V = v(tone) * v(env)
+Bs s1 0 V = 50m * sin(2 * pi * 500meg * time) * v(env)
 Rs s1 p1 50
 XCin p1 rfin cac
-Rson tone p1on 50
+Rson s1 p1on 50
 XCinon p1on rfinon cac
 
 * outputs through the choke and AC coupling into 50 ohm
@@ -43,7 +46,11 @@ Vpd pds 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + 100p} 0)
 * bench clock and sequencer of the wake copy
 * init is held low by an output cell: the operating point stands for a state long after
 * the power-up window
-Vclk clks 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+* The clock runs through the power-on reset and two edges with PD high, which arm the
+* fast-charge window, since Icarus sees no PD edge at t = 0. It stops then and runs again
+* from 50 ns before PD falls to past the window.
+Vclk clks clkb pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n 5)
+Vclkb clkb 0 pulse(0 {vdd} {t_fall - 50n + 2.5n} 100p 100p 4.9n 10n 20)
 Vrst rsts 0 {vdd}
 * bench drivers on their own rail, each through a kit buffer
 Vio vio 0 {vdd}

@@ -3,7 +3,7 @@ Listral wake_short: a 300 ns PD pulse, shorter than the turn-off, then the wake-
 .include benches/lib/passives.spice
 .include benches/lib/wake_seq.spice
 
-.param t_rise = 0.5u
+.param t_rise = 0.25u
 .param t_fall = {t_rise + 300n}
 .param t_end = {t_fall + 600n}
 .csparam t_end = {t_end}
@@ -27,7 +27,10 @@ Vpd pds 0 pwl(0 0 {t_rise} 0 {t_rise + 100p} {vdd} {t_fall} {vdd} {t_fall + 100p
 * bench clock and sequencer
 * init is held low by an output cell: the run starts from the on operating point, long after
 * the power-up window (the powerup benches cover it), so the sequencer's own init is left open
-Vclk clks 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+* The clock runs only through the power-on reset, which Icarus takes only on a clock edge,
+* and from 50 ns before PD falls to past the fast-charge window.
+Vclk clks clkb pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n 5)
+Vclkb clkb 0 pulse(0 {vdd} {t_fall - 50n + 2.5n} 100p 100p 4.9n 10n 20)
 Vrst rsts 0 {vdd}
 * bench drivers on their own rail, each through a kit buffer
 Vio vio 0 {vdd}
