@@ -18,7 +18,7 @@ Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
 .control
 set num_threads=1
 save vdd vdd#branch
-tran 0.1n 300n 0 0.1n
+tran 0.1n 300n 0 5n
 * uniform 0.1 ns grid, then plain means over index ranges (no .meas: its own
 * output lines would read as figures)
 linearize vdd vdd#branch
