@@ -82,6 +82,16 @@ let vdmax = vecmax(v(rfout))
 let last = (time ge t_gate_off - 20n) * (time lt t_gate_off)
 let tone_amp = (vecmax(v(rfout) * last) + vecmax((10 - v(rfout)) * last) - 10) / 2
 let quiet = (time ge t_gate_off + 30n) * (time lt t_gate_on)
+let nlast = mean(last) * length(last)
+let nquiet = mean(quiet) * length(quiet)
+if nlast < 20
+  echo "ERROR: wake bench: too few points before the tone's gate-off"
+  quit 1
+end
+if nquiet < 20
+  echo "ERROR: wake bench: too few points between the tone's gate-off and gate-on"
+  quit 1
+end
 let bound = vecmax(v(rfout) * quiet) + tone_amp
 if bound >= vdmax
   echo "ERROR: wake bench: the drain line after the tone's gate-off may exceed vd_max_v"
