@@ -3,10 +3,12 @@ Listral powerup_pdhigh: supply ramp with PD high, PD falling at t_startup, the w
 .include benches/lib/passives.spice
 .include benches/lib/wake_seq.spice
 
-* t_startup is 45 us from the supply reaching 1.71 V; the init window has ended by then
+* t_startup is 15 us from the supply reaching 1.71 V; the init window has ended 3.3 us before
 .param t_ramp = 10u
 .param t_rst = {t_ramp + 1u}
-.param t_startup = 45u
+* the supply at 1.2 V, where the clock driver's rail can pass an edge to the sequencer
+.param t_por = {t_ramp * 1.2 / vdd}
+.param t_startup = 15u
 * PD falls on a whole tone cycle, so that the gate opens on a zero crossing
 .param t_fall = {2n * ceil((t_ramp * 1.71 / vdd + t_startup) / 2n)}
 .param t_gate_on = {t_fall - 300n}
@@ -32,19 +34,26 @@ XDd vdt 0 decap
 Vpd pds 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + 100p} 0)
 
 * bench clock and sequencer
-* The clock reaches the sequencer's RTL model straight from the bench source, because a kit
-* buffer's edges through the 4096-clock init window made this run 3.7 times as long and no
-* analog block sees the clock.
-Vclk clk 0 pulse(0 {vdd} 2.5n 1n 1n 4n 10n)
+* The clock runs only where the sequencer needs it, as the datasheet asks of the host: 20
+* cycles from t_por, from 0.5 us before rst_n rises to a few cycles past the init window,
+* and again from 0.5 us before PD falls, three bursts in series. The RTL model misses the
+* reset edge at power-on and takes the reset on a clock edge, which the driver on vio can
+* only pass once vio is over the bridge's 0.9 V.
+Vclk clks clkb pulse(0 {vdd} {t_por + 2.5n} 100p 100p 4.9n 10n 20)
+Vclkb clkb clkc pulse(0 {vdd} {t_rst - 0.5u + 2.5n} 100p 100p 4.9n 10n 1080)
+Vclkc clkc 0 pulse(0 {vdd} {t_fall - 0.5u + 2.5n} 100p 100p 4.9n 10n)
 Vrst rsts 0 pwl(0 0 {t_rst} 0 {t_rst + 100p} {vdd})
-* PD and rst_n drivers on a rail that ramps with the supply, each a kit buffer
+* drivers on a rail that ramps with the supply, each a kit buffer
 Vio vio 0 pwl(0 0 {t_ramp} {vdd})
 Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 * pin and wiring load of the macro's PD input
 Cpd pd 0 1p
+Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 Xdrst rsts 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
 Xseq clk rstn pd fc init vdd 0 wake_seq_a
 Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+
+.options klu
 
 .control
 set num_threads=1

@@ -146,6 +146,34 @@ XRSI2 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI3 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * init switch, lvt for overdrive with vgi near mid-rail at ss_cold
 XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* slew path
+* Adds current into vg only while vg is well below the power-up replica's level, which the
+* replica alone sets. The sense is two units of the replica on the replica's cascode bias,
+* fed at 5/6 of its density, so it takes all of its feed about 2 % under the level at every
+* corner and the remainder that the mirrors multiply is then nothing. Fed from pi and
+* pulled off by MLU, so it is off whenever init is low; vbp and vcas carry none of it.
+XMLF ls pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XM2S ls vcasr xs vss sky130_fd_pr__nfet_01v8 L=0.15 W=18 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+XM1S xs vg ss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XRSS1 ss ssa vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS2 ss ssa vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS3 ssa ssb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS4 ssa ssb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS5 ssb ssc vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS6 ssb ssc vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS7 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS8 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS9 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS10 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS11 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSS12 ssc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XMLD ls ls vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 4 x MLD into a pfet diode, 6.5 x that into vg: 52 iref, 3.6 mA at ss_cold from 0.4 V
+XMLM lg ls vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* L = 0.2 um, since at 0.15 um the off output leaks 0.55 uA into vg at ff_hot
+XMLP lg lg vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMLO vg lg vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=416 nf=52 ad=60.32 as=62.64 pd=431.08 ps=447.66
+XMLU lg init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vgi held low in power-down outside the window, or the wide switch passes MP1's and
 * MPI's leakage into VGT
 XMVC1 vgi pd vc1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -311,4 +339,10 @@ Cw_hn hn vss 2.55f
 Cw_hp hp vss 3.4f
 * wire load, 20 um
 Cw_hr hr vss 1.7f
+* wire load, 40 um
+Cw_ls ls vss 3.4f
+* wire load, 40 um
+Cw_ss ss vss 3.4f
+* wire load, 80 um
+Cw_lg lg vss 6.8f
 .ends bias_mirror

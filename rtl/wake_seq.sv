@@ -5,7 +5,7 @@
 
 module wake_seq #(
     parameter int N = 8,
-    parameter int M = 4096
+    parameter int M = 1024
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -3,7 +3,7 @@
 module wake_seq_tb;
     // the specification's counts, not the module's defaults
     localparam int N = 8;
-    localparam int M = 4096;
+    localparam int M = 1024;
     localparam realtime PERIOD = 10.0;
 
     localparam int PULSES = 600;
@@ -205,13 +205,13 @@ module wake_seq_tb;
 
         // reset in the middle of each window, and PD falling during reset
         reset_pulse(1);
-        after_edges(1000);
+        after_edges(M / 2);
         reset_pulse(2);
         after_edges(M + 20);
         pd = 1'b0;
         after_edges(3);
         reset_pulse(1);
-        after_edges(1000);
+        after_edges(M / 2);
         pd = 1'b1;
         after_edges(2);
         rst_n = 1'b0;
