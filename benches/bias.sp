@@ -11,9 +11,10 @@ Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
 
 * fc as the sequencer makes it, nor(pd, done), through its output cell: done falls inside
-* the power-down and rises 80 ns after PD falls, the eight clocks of the window when PD
-* falls on a clock edge. The sequencer and its clock are left out, since the clock's edges
-* cost more than the whole analog run; the count itself is checked by the seq bench.
+* the power-down and rises 80 ns after PD falls, the shortest window of the sequencer's nine
+* edges (PD falling just before an edge). The sequencer and its clock are left out, since
+* the clock's edges cost more than the whole analog run; the count is checked by the seq
+* bench.
 Vdone dones 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 5.382u 0 5.3821u {vdd})
 Xddone dones 0 0 vio vio done sky130_fd_sc_hd__buf_2
 Xfc pd done 0 0 vdd vdd fcn sky130_fd_sc_hd__nor2_1

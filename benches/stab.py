@@ -339,10 +339,10 @@ Vpd pds 0 pwl(0 0 0.2u 0 0.2001u {{vdd}} 0.5u {{vdd}} 0.5001u 0 1.5u 0 1.5001u {
 Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
 * fc as the sequencer makes it, nor(pd, done), through its output cell. done falls inside
-* each power-down and rises on the eighth clock edge after PD falls, 72.5 ns with the bench
-* clock's phase. The sequencer and its clock are left out: the clock's edges cost most of
-* the run, and nothing analog sees them.
-Vdone dones 0 pwl(0 {{vdd}} 0.3u {{vdd}} 0.3001u 0 0.5725u 0 0.5726u {{vdd}} 3u {{vdd}} 3.0001u 0 5.5725u 0 5.5726u {{vdd}})
+* each power-down and rises 80 ns after PD falls, the shortest window of the sequencer's nine
+* edges. The sequencer and its clock are left out: the clock's edges cost most of the run,
+* and nothing analog sees them.
+Vdone dones 0 pwl(0 {{vdd}} 0.3u {{vdd}} 0.3001u 0 0.58u 0 0.5801u {{vdd}} 3u {{vdd}} 3.0001u 0 5.58u 0 5.5801u {{vdd}})
 Xddone dones 0 0 vio vio done sky130_fd_sc_hd__buf_2
 Xfc pd done 0 0 vdd vdd fcn sky130_fd_sc_hd__nor2_1
 Xdfc fcn 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2

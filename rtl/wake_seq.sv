@@ -3,8 +3,10 @@
 // timestep can reach 20 ps. Every event here is a clock edge, 10 ns apart.
 `timescale 1ns / 100ps
 
+// Nine edges for the fast-charge window: PD falls at any phase of clk, so the window lasts
+// N - 1 periods and part of one, and vcas needs 80 ns to land at ss_cold.
 module wake_seq #(
-    parameter int N = 8,
+    parameter int N = 9,
     parameter int M = 1024
 ) (
     input  logic clk,

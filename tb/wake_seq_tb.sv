@@ -2,7 +2,7 @@
 
 module wake_seq_tb;
     // the specification's counts, not the module's defaults
-    localparam int N = 8;
+    localparam int N = 9;
     localparam int M = 1024;
     localparam realtime PERIOD = 10.0;
 
