@@ -3,8 +3,9 @@ Listral powerup: supply ramp with PD low, the bias, VGT and the gate line agains
 .include benches/lib/passives.spice
 .include benches/lib/wake_seq.spice
 
-* the supply ramps over 10 us and the bench releases rst_n 1 us after it is up; the
-* sequencer's init window of 1024 clocks then ends near 21.2 us
+* the supply ramps over t_ramp and the bench releases rst_n 1 us after it is up; the
+* sequencer's init window of 1024 clocks then ends near 21.2 us. Rows of the 1 us ramp set
+* t_ramp through their own "at".
 .param t_ramp = 10u
 .param t_rst = {t_ramp + 1u}
 * the supply at 1.2 V, where the clock driver's rail can pass an edge to the sequencer

@@ -125,27 +125,35 @@ XMKR kg pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XMWK vcas kg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-up path
-* While init is high a replica ten times wider drives vgi and a wide switch closes onto vg,
+* While init is high a replica thirty times wider drives vgi and a wide switch closes onto vg,
 * whatever pd says. It runs at the replica's density, so vg does not move when init falls.
+* Its 1/gm and the switch together set how fast VGT and Cac_in settle once the slew path
+* has stopped, about 2.7 us on their 20 nF at ss_cold, within the 1024-clock window.
 XMNI ni iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 XMNIS pi init ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI0 pi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMPIU pi init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ten times MP1
-XMPI vgi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=60 ad=43.5 as=44.95 pd=322.9 ps=334.0
+* thirty times MP1
+XMPI vgi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=180 ad=130.5 as=131.95 pd=968.7 ps=980.45
 * cascode bias, half the vcas stack at the same density
 XMPIC vcasr pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.22 pd=32.9 ps=39.48
 XMDI1 vcasr vcasr mi vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=72 nf=8 ad=10.44 as=11.745 pd=74.32 ps=83.61
 XMDI2 mi mi vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=72 nf=8 ad=10.44 as=11.745 pd=74.32 ps=83.61
 XMICD vcasr initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ten times M1R, M2R and the conductance of RSR
-XM1I xi vgi si vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=20 ad=8.7 as=9.57 pd=64.58 ps=71.06
-XM2I vgi vcasr xi vss sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=30 ad=13.05 as=13.92 pd=96.86 ps=103.32
+* thirty times M1R, M2R and the conductance of RSR
+XM1I xi vgi si vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=60 ad=26.1 as=26.97 pd=193.74 ps=200.26
+XM2I vgi vcasr xi vss sky130_fd_pr__nfet_01v8 L=0.15 W=270 nf=90 ad=39.15 as=40.02 pd=290.58 ps=297.05
 XRSI1 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI2 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI3 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI4 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI5 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI6 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI7 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI8 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRSI9 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * init switch, lvt for overdrive with vgi near mid-rail at ss_cold
-XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=480 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.67
 * slew path
 * Adds current into vg only while vg is well below the power-up replica's level, which the
 * replica alone sets. The sense is two units of the replica on the replica's cascode bias,
