@@ -25,9 +25,9 @@ def main(run_dir, out_png):
         sys.exit("plot_wake: no PD pulse in wake.dat")
     fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
 
-    # the tone is gated off from 4 us after PD rises to 300 ns before it falls
-    t0 = rises[0] - 0.3e-6
-    for t1, t2 in ((t0, rises[0] + 4e-6), (falls[0] - 0.3e-6, t[-1])):
+    # the tone is gated off from 2.5 us after PD rises to 300 ns before it falls
+    t0 = max(rises[0] - 0.3e-6, t[0])
+    for t1, t2 in ((t0, rises[0] + 2.5e-6), (falls[0] - 0.3e-6, t[-1])):
         starts, amps = wm.cycle_amplitudes(t, v, t1, t2)
         ax1.plot((starts + wm.T_CYCLE / 2) * 1e6, amps * 1e3, color="C0")
     ax1.set_ylabel("tone at load (mV)")

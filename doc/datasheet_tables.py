@@ -41,6 +41,11 @@ CHARACTERISTICS = [
     ("wake_from_pd_start", "Wake-up from a PD-high operating point", "", "at most 150 ns", "extracted", 0),
     ("wake_after_powerup", "Wake-up after a power-up with PD high", "PD falls at t_startup", "at most 150 ns", "extracted", 0),
     ("startup", "Start-up, supply at 1.71 V to the bias within 2 %", "PD low", "at most 200 us", "extracted", 1),
+    ("powerup_vgt", "VGT after the power-up, against the part's own vg", "PD low, 10 us supply ramp, 2 us after init falls", "at most 1 %", "extracted", 2),
+    ("powerup_rfin", "Gate line at rfin after the power-up, against vg", "as above", "at most 1 %", "extracted", 2),
+    ("powerup_fast_vgt", "VGT after the power-up, against vg, fast ramp", "PD low, 1 us supply ramp, 2 us after init falls", "at most 1 %", "extracted", 2),
+    ("powerup_fast_rfin", "Gate line at rfin after the power-up, fast ramp", "as above", "at most 1 %", "extracted", 2),
+    ("powerup_slew_off", "Slew path's current at the power-up replica's level", "init high, PD low, bias blocks alone", "at most 1 uA", "schematic", 3),
     ("wake_drain_max", "Highest drain-line voltage, wake sequence", "tone included", "at most 1.95 V", "extracted", 3),
     ("pd_entry_kick", "Highest drain-line voltage at PD entry", "no tone", "at most 1.95 V", "extracted", 3),
     ("pd_entry_slope", "Steepest fall of the cells' current at PD entry", "over any 20 ns", "at most 32 mA/us", "extracted", 1),
@@ -61,6 +66,14 @@ class TableError(Exception):
     pass
 
 
+def corner_of(where):
+    """The corner of a row run with settings of its own ("ss_cold t_ramp=1u"), else where as given."""
+    head, *rest = where.split(" ")
+    if head in CORNERS and rest and all("=" in part for part in rest):
+        return head
+    return where
+
+
 def read_values(path):
     """Row name -> list of (where, value, unit, netlist)."""
     path = Path(path)
@@ -76,7 +89,8 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise TableError(f"{path}: row {record['row']} at {record['where']} has no number: {record['value']!r}")
-            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"], record.get("netlist", "")))
+            rows.setdefault(record["row"], []).append((corner_of(record["where"]), value, record["unit"],
+                                                       record.get("netlist", "")))
     if not rows:
         raise TableError(f"{path}: no values")
     return rows

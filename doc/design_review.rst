@@ -6,7 +6,8 @@ The plan was reviewed four times by readers who had no part in it: once before a
 circuit existed (R1 to R10), once by a second reading of the plan and the specification
 (cases S1 to S3), once after the first cut had landed (R11 to R15), and once after the
 specification was built, on the landed netlists and the plan of the next phase (R16 to
-R28). Each finding is
+R28), and once more on the re-centred landing and the plan that answered it (R29 to R41).
+Each finding is
 a failing case worked through the plan. The table keeps the case, its severity, what the
 design does about it and the test or run that covers it. Rows named in the last column
 are in signoff/listral.toml or the locked limits and run at every corner unless stated.
@@ -241,3 +242,106 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - The drain pad is a pfet in accumulation with its well, source and drain on vcas,
        so its oxide carries the drain line against vcas.
      - rows drain_oxide_prbs and drain_oxide_compress (vd_vcas_max_v at most 1.95 V)
+   * - R29
+     - After a long power-down VGT sits where the hold bias left it, and the vg switch
+       barely conducts at ss_cold: the tone stayed 4.54 % above its on-state amplitude
+       6 us after PD fell (review run of wake_pdstart stretched at ss_cold), 3.3 % low at
+       ff_hot.
+     - high
+     - One replica sets vg in every mode and refreshes VGT during power-down.
+     - not covered yet (refresh work); row vgt_hold stays listed in signoff/pending
+   * - R30
+     - The sign-off took 75 minutes and 312 CPU-minutes on 8 cores, more than a 2-core
+       CI machine runs in its 120 minutes.
+     - high
+     - Benches cut on time points and devices: the clock only where the sequencer reads
+       it, DC states from an operating point and a short transient, the tone only where a
+       figure reads it, KLU where it saves time; faults on short benches; the init window
+       cut to 1024 clocks.
+     - the CI run of d6c546b: 74.9 CPU-minutes, 12 min 29 s on 8 cores, faults
+       104 s, every row, corner, sample and fault run (design notes, Run time within the
+       budget)
+   * - R31
+     - The replica's 0.88 mS cannot correct VGT in the 80 ns fast-charge window through
+       any switch (10 nF / 0.88 mS is 11 us).
+     - high
+     - That way is dropped. VGT is corrected during power-down instead.
+     - not covered yet (refresh work)
+   * - R32
+     - A hold reference of its own cannot follow each part's own vg under mismatch (about
+       6.3 mV sigma, 2 % of tone).
+     - high
+     - VGT after a long power-down comes from the part's own replica; the mismatch run
+       judges each sample against its own on-state vg.
+     - not covered yet (refresh work)
+   * - R33
+     - The bench decaps have no insulation resistance, so no bench sees VGT drift over a
+       gap that the specification does not bound (about 90 mV/s at ff_hot).
+     - high
+     - The bench's coupling and termination decaps get 10 Gohm at 25 C and 1 Gohm at
+       85 C; VGT is refreshed during power-down.
+     - not covered yet (refresh work)
+   * - R34
+     - Standby entry starves the replica through vcas while the vg switch is closed, and
+       each entry walks VGT by 0.8 to 1.4 % of tone at ss_cold.
+     - high
+     - The replica gets a cascode bias of its own, and the vg switch opens from any entry
+       until vgi has settled.
+     - not covered yet (refresh and standby work)
+   * - R35
+     - With every lever first named at full effect about 177 CPU-minutes remained.
+     - high
+     - The power-up made shorter (1024 clocks with a slew path, t_startup 15 us) and the
+       bias bench cut from 26 us with two full copies to 6.4 us; each lever's saving is
+       tabled in the design notes.
+     - the CI run of d6c546b: 74.9 CPU-minutes, 12 min 29 s on 8 cores, faults
+       104 s, every row, corner, sample and fault run (design notes, Run time within the
+       budget)
+   * - R36
+     - Today's vg switch moves VGT by under 2.3 uS at ss_cold, a time constant above
+       8.8 ms on 20 nF, so a refresh through it corrects almost nothing.
+     - high
+     - The replica reaches VGT through a strong lvt pfet path held off between windows;
+       the refresh bench starts 2 % off.
+     - not covered yet (refresh work)
+   * - R37
+     - Starting the replica in power-down through vbp starts MP2, and vcas escapes.
+     - high
+     - The replica gets a feed and a cascode of its own; vbp is held at vdd through a
+       window.
+     - not covered yet (refresh work)
+   * - R38
+     - A 5 us init window charges VGT but leaves Cac_in 52 mV short from a 1 us supply
+       ramp, so the gates start every burst about 2.8 % low at ss_cold; powerup judged VGT
+       against its own final value and could not see it.
+     - high
+     - A slew path of 3.6 mA at ss_cold adds current while VGT is more than about 2 %
+       under the level, and the power-up replica, thirty times the replica, settles VGT and
+       Cac_in through an init switch three times as wide within the 1024-clock window.
+       powerup runs from the 10 us and the 1 us ramp and judges VGT and rfin against the
+       main replica's vgi.
+     - rows powerup_vgt, powerup_rfin, powerup_fast_vgt and powerup_fast_rfin (at
+       most 1 %), startup, wake_after_powerup
+   * - R39
+     - Cutting only the init window leaves about 130 CPU-minutes before the refresh and
+       standby benches, and the buffered bench clock makes the power-up benches longer.
+     - high
+     - The bench clock is a kit buffer again and runs only through reset, the init window
+       and the wake-ups. The budget is 150 CPU-minutes with the faults within 10 minutes,
+       and every saving was measured before it was counted.
+     - the CI run of d6c546b: 74.9 CPU-minutes, 12 min 29 s on 8 cores, faults
+       104 s, every row, corner, sample and fault run (design notes, Run time within the
+       budget)
+   * - R40
+     - A sleep clock from the host leaves VGT unheld when it stops, or a window open.
+     - medium
+     - The refresh is timed by an on-chip oscillator, and a window ends on a local count.
+     - not covered yet (refresh work)
+   * - R41
+     - The power-up replica is a second reference: vg during init differs from the main
+       replica's by 5.14 mV sigma, at worst 14.3 mV (4.7 % of tone), over 30 samples.
+     - medium
+     - One replica defines vg in every mode; any other path only adds slew current.
+     - row powerup_slew_off (the slew path carries nothing at the power-up replica's
+       level); the single replica is not built yet (refresh work), and powerup_level
+       prints the power-up replica's offset from the main replica

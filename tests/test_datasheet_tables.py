@@ -63,3 +63,12 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         module.power_table(module.read_values(partial))
     with pytest.raises(module.TableError):
         module.fill("no markers here", "power", "body", "run")
+
+
+def test_rows_run_with_settings_of_their_own_count_as_corners():
+    module = tables()
+    table = module.characteristics(module.read_values(CASE))
+    cells = row_of(table, "VGT after the power-up, against vg, fast ramp")
+    assert cells[2:5] == ["0.05", "0.20", "0.75"], cells
+    assert module.corner_of("tt sample 3") == "tt sample 3"
+    assert module.corner_of("ss_hot t_ramp=1u") == "ss_hot"

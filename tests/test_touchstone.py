@@ -87,26 +87,20 @@ def test_garbled_or_missing_data_fails(tmp_path):
     run = convert(folder, folder / "out.s2p")
     assert run.returncode == 1 and "two different S-parameter sets" in run.stderr, run.stdout + run.stderr
 
-    folder = tmp_path / "missing"
-    folder.mkdir()
-    bands(folder)
-    (folder / "sparam_hi.dat").unlink()
-    run = convert(folder, folder / "out.s2p")
-    assert run.returncode == 1 and "sparam_hi.dat does not exist" in run.stderr, run.stdout + run.stderr
+    def drop(name):
+        return lambda folder, f: (folder / name).unlink()
 
-    folder = tmp_path / "short"
-    folder.mkdir()
-    bands(folder)
-    (folder / "sparam_20g.dat").unlink()
-    run = convert(folder, folder / "out.s2p")
-    assert run.returncode == 1 and "sparam_20g.dat does not exist" in run.stderr, run.stdout + run.stderr
+    def short_grid(folder, f):
+        write_band(folder / "sparam_20g.dat", np.array([f[-2]]))
 
-    folder = tmp_path / "end"
-    folder.mkdir()
-    f = bands(folder)
-    write_band(folder / "sparam_20g.dat", np.array([f[-2]]))
-    run = convert(folder, folder / "out.s2p")
-    assert run.returncode == 1 and "not at 2e+10 Hz" in run.stderr, run.stdout + run.stderr
+    for name, damage, said in (("missing", drop("sparam_hi.dat"), "sparam_hi.dat does not exist"),
+                               ("no20g", drop("sparam_20g.dat"), "sparam_20g.dat does not exist"),
+                               ("end", short_grid, "not at 2e+10 Hz")):
+        folder = tmp_path / name
+        folder.mkdir()
+        damage(folder, bands(folder))
+        run = convert(folder, folder / "out.s2p")
+        assert run.returncode == 1 and said in run.stderr, f"{name}: {run.stdout}{run.stderr}"
 
     folder = tmp_path / "corner"
     folder.mkdir()

@@ -19,8 +19,10 @@ reference's noise, bypassed during the fast charge. With PD high, vg is held by 
 of its own (a weak-inversion beta multiplier into a stack of short nfets), and vcas is
 pulled down by a sink whose current is set by a poly resistor, so that the cells' current
 falls with a bounded slope at every corner. When PD falls, the sequencer wake_seq opens an
-80 ns fast-charge window on vcas. After reset it also holds an init window in which the
-bias runs and a wide path charges VGT whatever PD says.
+80 to 90 ns fast-charge window on vcas. After reset it also holds an init window of 10 us in
+which the bias runs whatever PD says, a power-up replica thirty times the replica drives VGT
+through a wide switch, and a slew path adds up to 3.6 mA at ss_cold while VGT is more than
+about 2 % under that replica's level.
 
 The datasheet is doc/datasheet.md. It gives the pins, operating conditions, the
 characteristics at the five corners and under mismatch, the curves and the application
@@ -46,9 +48,9 @@ notes.
 | `da_cell` | cells/da_cell.spice, layout/da_cell.tcl | M1 198/0.15 um (nf 66), Rs 10.16 ohm of ten res_high_po segments, Cs 83 fF MIM (6.3 x 6.3 um), M2 300/0.15 um (nf 100), 2.5 pF vcas decap, line pads (4.3 um MIM on g, 30/0.5 pfet in accumulation on d, referred to vcas) |
 | `da_term` | cells/da_term.spice, layout/da_term.tcl | 50 ohm of 13 res_high_po segments, sized for 36 mA |
 | `bias_ref` | cells/bias_ref.spice | beta-multiplier reference with start-up, Rb of n+ diffusion and poly, 96 uA out at tt; init overrides PD |
-| `bias_mirror` | cells/bias_mirror.spice | 1:33 cell replica for vg, lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, hold bias on vg (its own beta multiplier, on only in power-down), power-up path |
+| `bias_mirror` | cells/bias_mirror.spice | 1:33 cell replica for vg, lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, hold bias on vg (its own beta multiplier, on only in power-down), power-up path (a replica thirty times the replica and a slew path, on only in the init window) |
 | `listral` | cells/listral.spice | top: `da_core` (lines, cells, terminations) and the bias |
-| `wake_seq` | rtl/wake_seq.sv | fc rises when PD falls and falls after 8 clock edges; init is high for 4096 clock edges after reset |
+| `wake_seq` | rtl/wake_seq.sv | fc rises when PD falls and falls on the ninth clock edge; init is high for 1024 clock edges after reset |
 | bench parts | benches/lib/passives.spice | line coils (Q = 10 at 2 GHz), choke 1.5 uH, 10 nF coupling and decaps |
 
 ### Pins of listral
@@ -71,50 +73,45 @@ notes.
 | wake-up, PD fall to the tone within 5 % | at most 150 ns | rows wake_150ns, wake_short_pulse, wake_from_pd_start, wake_after_powerup |
 | t_pd_min, the shortest power-down after which the wake-up is specified | 5 us | the wake bench holds PD for t_pd_min |
 | shorter PD pulses (300 ns) | wake within 150 ns | row wake_short_pulse |
-| t_startup, supply at 1.71 V until PD may fall | 45 us | locked row startup (iref, vcas and VGT within 2 %, at most 200 us, 18.9 to 37.0 us measured); powerup_pdhigh releases PD at 45 us |
-| fast-charge window | 8 clocks (80 ns at 100 MHz) | row vcas_settle |
-| init window | 4096 clocks after reset (41 us at 100 MHz) | benches powerup and powerup_pdhigh |
+| t_startup, supply at 1.71 V until PD may fall | 15 us | locked row startup (iref, vcas and VGT within 2 % of their final values, at most 200 us); rows powerup_vgt and powerup_rfin (VGT and rfin within 1 % of the part's own vg 2 us after init falls, 10 us and 1 us supply ramps); powerup_pdhigh releases PD at 15 us |
+| fast-charge window | 9 clock edges, 80 to 90 ns at 100 MHz with PD asynchronous to the clock | row vcas_settle (the shortest window) |
+| init window | 1024 clocks after reset (10.24 us at 100 MHz) | benches powerup and powerup_pdhigh |
 
 ## Results
 
-The figures below come from two CI runs of `.ci/run` on clean clones, 2026-12-21, neither of
-which ended cleanly. The run of commit 01f85fb (listral's rows more than 50 minutes on 8
-cores) gave most of them; da_cell and da_term ended SIGNOFF PASS there and pytest passed 96
-tests. In it, the PD edge stopped or stalled ngspice at ss_cold in wake, wake_short, bias
-and the stab bench's step (timestep too small, or no end within 30 minutes) and in pdown at
-tt, and wake_short read its tail 1.1 % off at ss_hot. Where that run gave no figure, the
-figure is from the run of 33c7584, the same design with Rb's two parts in the other order
-(design note 86), stopped by hand during its faults. Both faults were mended afterwards
-(design notes 87 and 88, commits bd000a1 and 8aecd3e): the wake figures are those runs'
-waveforms measured again with the mended fit, and single benches ran through on the mended
-clamps, but the whole sign-off was not run again. With vgt_hold in signoff/pending, listral
-can at best end SIGNOFF OPEN. The core is simulated from its extraction: da_cell and da_term
-are drawn (layout/), and listral.toml gives their layouts, so every bench runs on Magic's
-extraction of them, da_cell's with its fingers merged (layout/merge_fingers.py). The bias
-blocks are not drawn and stay schematic with wire-load estimates, which is why signoff's own
-tables say "on the schematic". "model" marks a figure of the scikit-rf model, and "RTL" one
-of the sequencer's testbench. "Worst" is the worst of the five corners.
+The figures below come from one CI run of `.ci/run` on a clean clone of commit d6c546b,
+2026-12-21, with an empty HOME and CI=true on 8 cores. It took 12 min 29 s of wall time and
+74.9 CPU-minutes (user 72 min 43 s, sys 2 min 11 s), of which listral's rows took 576 s and
+its faults 104 s. pytest passed 98 tests, da_cell and da_term ended SIGNOFF PASS, and
+listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. The core is simulated
+from its extraction: da_cell and da_term are drawn (layout/), and listral.toml gives their
+layouts, so every bench runs on Magic's extraction of them, da_cell's with its fingers
+merged (layout/merge_fingers.py). The bias blocks are not drawn and stay schematic with
+wire-load estimates, which is why signoff's own tables say "on the schematic". "model"
+marks a figure of the scikit-rf model, and "RTL" one of the sequencer's testbench. "Worst"
+is the worst of the five corners. Each bench's time at each corner in that run is in the
+design notes (section Run time within the budget).
 
 | row | limit | source | tt | worst (corner) | status |
 |---|---|---|---|---|---|
 | s21_100m: S21 at 100 MHz | 5 to 11 dB | extracted | 7.97 dB | 7.58 dB (ff_hot); 8.19 dB (ss_cold) | met |
 | function_tt: S21 at 100 MHz at tt | 5 to 11 dB | extracted | 7.97 dB | | met |
-| s21_100m_mismatch: 30 samples at tt | 5 to 11 dB | extracted | | 7.57 to 8.28 dB | met |
+| s21_100m_mismatch: 30 samples at tt | 5 to 11 dB | extracted | | 7.59 to 8.29 dB | met |
 | flat_3g: largest S21 change, 10 MHz to 3 GHz | at most 1.5 dB | extracted | 0.26 dB | 1.20 dB (ff_cold) | met |
 | s11_3g: largest S11 to 3 GHz | at most -8 dB | extracted | -24.1 dB | -17.4 dB (ff_cold) | met |
 | s22_3g: largest S22 to 3 GHz | at most -8 dB | extracted | -12.7 dB | -11.6 dB (ss_hot) | met |
-| stability: least mu, 10 MHz to 20 GHz | at least 1 | extracted | 1.56 | 1.54 (ss_cold) | met |
-| wake_150ns: PD fall to the tone within 5 % | at most 150 ns | extracted | 46 ns | 64 ns (ss_cold, one bench on 8aecd3e); 62 ns (ss_hot) | met |
-| pd_current: PD high, ff_hot, sequencer leakage included | at most 5 uA | extracted | | 1.66 uA (ff_hot) | met |
+| stability: least mu, 10 MHz to 20 GHz | at least 1 | extracted | 1.57 | 1.55 (ss_cold) | met |
+| wake_150ns: PD fall to the tone within 5 % | at most 150 ns | extracted | 46 ns | 64 ns (ss_cold); 62 ns (ss_hot) | met |
+| pd_current: PD high, ff_hot, sequencer leakage included | at most 5 uA | extracted | | 1.60 uA (ff_hot) | met |
 | power | at most 80 mW | extracted | 28.2 mW | | met |
-| power_mismatch: 30 samples at tt | at most 80 mW | extracted | | 25.1 to 31.3 mW | met |
+| power_mismatch: 30 samples at tt | at most 80 mW | extracted | | 25.3 to 31.3 mW | met |
 | nf_1g: NF at 1 GHz, source at 290 K | at most 9 dB | extracted | 5.43 dB | 6.16 dB (ff_hot) | met |
 | prbs_2g5: bit errors of 2.5 Gb/s PRBS7 | 0 | extracted | 0 | 0 at every corner | met |
-| startup: supply at 1.71 V to the bias within 2 % | at most 200 us | extracted | 24.4 us | 37.0 us (ss_cold) | met |
-| bias_loop_stability: least phase margin of the bias loops | at least 45 deg | schematic | 90.0 deg | 89.8 deg (ss_cold) | met |
+| startup: supply at 1.71 V to the bias within 2 % | at most 200 us | extracted | 3.3 us | 3.9 us (ss_cold) | met |
+| bias_loop_stability: least phase margin of the bias loops | at least 45 deg | schematic | 91.1 deg | 90.9 deg (ss_cold) | met |
 | model_s21_2g: model against transistors, S21 at 2 GHz | at most 0.7 dB | model | 0.14 dB | 0.17 dB (ff_hot) | met |
 | seq_release: release-count failures | 0 | RTL | 0 | | met |
-| flat_4g (stretch) | at most 1.5 dB | extracted | 0.26 dB | 1.68 dB (ss_hot); 1.67 dB (ff_cold) | missed, listed |
+| flat_4g (stretch) | at most 1.5 dB | extracted | 0.26 dB | 1.67 dB (ss_hot, ff_cold) | missed, listed |
 | eye_2g5 (stretch): vertical opening | at least 70 % | model | 95.1 % | 89.7 % (ff_cold) | met |
 | area_cell, area_term (reported) | none | layout | 3480 um2, 1559 um2 | | core_area_um2 = 17036 um2 |
 
@@ -124,31 +121,34 @@ The project's own rows (signoff/listral.toml), from the same run:
 |---|---|---|---|---|
 | power_budget | R19 | at most 40 mW at tt | 28.2 mW | |
 | power_corners | R19 | at most 60 mW | 28.2 mW | 36.1 mW (ff_hot); 20.8 mW (ss_cold) |
-| ringdown_decay | R5 | at least 40 dB | 161 dB | 159 dB (ff_cold) |
+| ringdown_decay | R5 | at least 40 dB | 150 dB | 150 dB (tt) |
 | wake_drain_max (wake.vd_max_v) | R3 | at most 1.95 V | 1.848 V | 1.938 V (ff_cold) |
 | pd_entry_kick (pdown.vd_max_v) | R3, S3 | at most 1.95 V | 1.810 V | 1.910 V (ff_cold) |
 | pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 16.7 mA/us (ff_cold) |
-| wake_short_pulse (300 ns PD pulse) | short pulse | at most 150 ns | 32 ns | 40 ns (ss_hot; ss_cold 40 ns on 8aecd3e, one bench) |
+| wake_short_pulse (300 ns PD pulse) | short pulse | at most 150 ns | 32 ns | 40 ns (ss_cold, ss_hot) |
 | wake_from_pd_start (judged against an on-state copy) | S1, R25 | at most 150 ns | 48 ns | 62 ns (ss_cold, ss_hot) |
 | wake_after_powerup (PD high through the power-up) | R11 | at most 150 ns | 46 ns | 64 ns (ss_cold) |
+| powerup_vgt, powerup_rfin (10 us ramp, 2 us after init falls, against the part's own vg) | R38 | at most 1 % | 0.09 %, 0.09 % | 0.48 %, 0.49 % (ss_cold) |
+| powerup_fast_vgt, powerup_fast_rfin (the same from a 1 us ramp) | R38 | at most 1 % | 0.20 %, 0.21 % | 0.73 %, 0.73 % (ss_cold) |
+| powerup_slew_off (slew path's current at the power-up replica's level) | R41 | at most 1 uA | 0.008 uA | 0.19 uA (ff_hot) |
 | bias_pd_current | R10 | at most 1.5 uA | 0.74 uA | 1.11 uA (ff_hot) |
 | vcas_settle | fast charge, R20 | at most 30 ns | 0 ns | 0 ns at every corner |
-| vgt_hold | S1, R25 | at most 1 % | 0.71 % | **1.80 % (ff_hot)**, 1.60 % (ss_cold), 1.12 % (ff_cold): missed, listed |
-| line_match | R9, R12 | at most 5 % | 0.20 % | 3.01 % (ff_hot) |
+| vgt_hold | S1, R25 | at most 1 % | 0.71 % | **1.76 % (ff_hot)**, 1.60 % (ss_cold), 1.12 % (ff_cold): missed, listed |
+| line_match | R9, R12 | at most 5 % | 0.20 % | 3.00 % (ff_hot) |
 | nf_band: largest NF, 30 MHz to 3 GHz | R18 | at most 9 dB | 7.99 dB | 8.53 dB (ff_hot) |
 | compress_margin: output 1-dB compression at 1 GHz | linearity | at least -2 dBm | 3.15 dBm | 1.91 dBm (ss_hot) |
 | drain_oxide_prbs, drain_oxide_compress (drain line against vcas) | R28 | at most 1.95 V | 0.711 V, 0.921 V | 0.887 V, 1.082 V (ff_hot) |
 | noise_source_290k | S2 | 0.99 to 1.01 | 1.000 | 1.000 |
 | poly_thermal_noise | noise | 0.95 to 1.05 | 0.999 | 0.999 |
-| cells_current_mm (mean + 3 sigma, 30 samples at tt) | power | at most 18 mA | | 17.25 mA |
+| cells_current_mm (mean + 3 sigma, 30 samples at tt) | power | at most 18 mA | | 17.28 mA |
 | vcas_release_mm (30 samples at tt) | fast charge | at most 30 ns | | 0 ns |
-| mirror_ready_ringing, mirror_ready_overshoot | R17 | 0 crossings, at most 10 % | 0, 1.37 % | 0, 1.87 % (ff_cold) |
+| mirror_ready_ringing, mirror_ready_overshoot | R17 | 0 crossings, at most 10 % | 0, 1.04 % | 0, 1.88 % (ff_cold) |
 | ref_startup_fast, ref_startup_slow (1 us and 1 ms ramps) | R17 | at most 10 us | 0 us, 0 us | 0 us at every corner |
 | hold_startup (PD rising to the hold bias within 1 mV) | R17 | at most 5 us | 0.74 us | 0.78 us (ss_cold) |
 | model_gain (the model's own S21 at 2 GHz) | R14 | 5 to 11 dB | 8.05 dB | 7.45 dB (ss_hot); 8.56 dB (ff_cold) |
 | flow_route_violations | flow | 0 | 0 | |
-| flow_setup_slow, flow_hold_slow (ss 1.60 V 100 C Liberty) | flow | at least 0 ns | 3.470 ns, 0.930 ns | |
-| flow_setup_fast, flow_hold_fast (ff 1.95 V -40 C Liberty) | flow | at least 0 ns | 5.102 ns, 0.294 ns | |
+| flow_setup_slow, flow_hold_slow (ss 1.60 V 100 C Liberty) | flow | at least 0 ns | 3.633 ns, 0.928 ns | |
+| flow_setup_fast, flow_hold_fast (ff 1.95 V -40 C Liberty) | flow | at least 0 ns | 5.146 ns, 0.289 ns | |
 | seq_gate_level (the routed netlist in the RTL's testbench) | flow | 0 | 0 | |
 
 A time of 0 ns or 0 us means that the figure never left its band: vcas is within 2 % when
@@ -169,17 +169,17 @@ cell at tt it lowers the cell's own Re(Y11) at 3 GHz from 118 to 108 uS (section
 below), a small share of a section's loss beside the coils'. The effect of Cs up to 20 GHz
 in the model is in doc/plots/cs_effect.png (`make model-plots`).
 
-Faults planted in copies (8 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
+Faults planted in copies (9 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
 and Cs swapped, the Cs term's sign flipped, the netlist missing, and the sign of gmbs in
 the extended formula; pytest of the Y11 code fails), the replica resistors at the kit's
-default length in bias_mirror (row cells_current_mm fails), the vcas filter's bypass left
-open during fc (row vcas_settle fails), M1 drawn and netlisted with 10 fingers instead of
-66 in da_cell (row model_gain fails, while model_s21_2g still passes, as review R14
-expects), the fc window one clock too long in wake_seq (row seq_release fails), and a
-missing via to the vcas decap in layout/da_cell.tcl (LVS of signoff/da_cell.toml fails).
-In the CI run of 33c7584 each of the faults that ran before the run was stopped was caught
-(cells_current_mm 18.76 mA, model_gain -3.88 dB, seq_release 896, and the Y11 tests). pytest
-passed 96 tests in the run of 01f85fb.
+default length in bias_mirror (row cells_current_mm fails, 18.80 mA), the vcas filter's
+bypass left open during fc (row vcas_settle fails, 1018 ns), the power-up slew path's feed
+drawn six times too wide (row powerup_slew_off fails, 4.7 to 9.3 mA), M1 drawn and
+netlisted with 10 fingers instead of 66 in da_cell (row model_gain fails, -3.88 dB, while
+model_s21_2g still passes, as review R14 expects), the fc window one clock too long in
+wake_seq (row seq_release fails, 896), and a missing via to the vcas decap in
+layout/da_cell.tcl (LVS of signoff/da_cell.toml fails). Each was caught in the CI run
+above.
 
 ## Layout
 
@@ -200,7 +200,7 @@ each window's release count compared with a reference model, and a reset test th
 every unknown output as a failure. flow/run.sh takes it through the stock OpenROAD flow
 (sky130hd) with slow and fast Liberty and a 5 % derate, times the routed netlist one
 corner at a time with OpenSTA, and runs the routed netlist in the same testbench (bench
-flow). The routed block has 68 cells (19 flip-flops) in a 70 x 70 um area. Both benches
+flow). The routed block has 65 cells (17 flip-flops) in a 70 x 70 um area. Both benches
 run once, with no corner, and their figures are in the tables above.
 
 ## Re(Y11) of one cell
@@ -261,11 +261,12 @@ copy. signoff/listral.toml adds the benches, the project's own rows and the faul
 signoff/da_cell.toml and signoff/da_term.toml judge the drawn cells alone. In the CI run above da_cell and da_term end SIGNOFF PASS; listral's rows are described above.
 
 The four crossings of the ranges (ss at 1.71 V and -40 C with res and cap low, ff at 1.71 V
-and 85 C, tt with res high and cap low, and the reverse) were run outside CI on the final
-design: linecap and sparam at the first, the bias bench at all four, and wake at the
-second. Every locked row held. The line sections match within 3.55 % at the first, and the
-hold bias is 1.53 % off vg there (0.59 to 0.96 % at the others), which is listed in
-signoff/pending. The runs are in the design notes.
+and 85 C, tt with res high and cap low, and the reverse) were run outside CI: linecap and
+sparam at the first and wake at the second on the re-centred design (commit 87c882e), and
+the bias bench, powerup at both ramps and powerup_level at all four on commit d6c546b.
+Every locked row held. The line sections match within 3.55 % at the first, VGT is within
+0.47 % of vg after every power-up, and the hold bias is 1.53 % off vg at the first (0.59 to
+0.92 % at the others), which is listed in signoff/pending. The runs are in the design notes.
 
 ## Design review
 

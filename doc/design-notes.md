@@ -596,8 +596,8 @@ sweep of the poly share shows a fixed trade between ss_cold and ff_hot: all diff
 
 The replica is 1:33 of the cell: M1R is two of the cell's 3 um fingers, M2R three, and RSR
 six of the cell's own Rs segments (three in series, three in parallel, 339 ohm against
-33 x 10.16 ohm), so heads and bodies track. The power-up replica is ten times M1R and M2R
-on three segments in parallel. Every res_high_po is at a kit width.
+33 x 10.16 ohm), so heads and bodies track. The power-up replica was ten times M1R and M2R
+on three segments in parallel (thirty times on nine since note 92). Every res_high_po is at a kit width.
 
 vcas comes from two lvt diodes of 144/0.5 at 2.4 iref: 1.20 V at tt, with 0.185 V over
 Vdsat at ff_hot and 0.187 V at ss_hot, the worst corners. The cells' current against vcas
@@ -830,3 +830,164 @@ wake and wake_short at ss_cold stopped early (note 88).
 Run alone, one corner of bias takes about 270 s and of powerup about 360 s (helper runs on
 the merged design); the 60-unit hold stack doubled the bias bench, and the kit buffers and
 the on-state copy in wake_pdstart added the rest.
+
+## The 1024-clock power-up
+
+wake_seq's init window is 1024 clocks, 10.24 us at 100 MHz. Within it a slew path in
+bias_mirror charges the 20 nF on VGT and Cac_in, and the power-up replica sets the level.
+The slew path adds up to 52 iref into vg (3.61 mA at ss_cold with vg at 0.4 V) while VGT is
+more than about 2 % under the replica's level. Its sense is two units of the replica on the
+replica's cascode bias (M1S, M2S and RSS, half of RSR), fed from pi at 5/6 of the replica's
+density, so that it takes its whole feed 1.8 to 2.0 % under the level at every corner
+(scratch DC sweeps). The rest of the feed is mirrored four times into a pfet diode and 6.5
+times into vg. MLU holds the output off whenever init is low, and nothing of it draws on
+vbp or vcas. The power-up replica is thirty times the replica, and the init switch XMTI an
+lvt pfet of 480/0.35, so that VGT and Cac_in settle from where the slew path stops with
+about 2.7 us on their 20 nF at ss_cold.
+
+powerup judges VGT and rfin (Cac_in's chip side) 2 us after init falls against the main
+replica's vgi with PD low, from the 10 us supply ramp and, through the t_ramp of its rows,
+from a 1 us ramp. powerup_level takes two operating points of the bias blocks with init
+high and then low. It gives the power-up replica's level against the main vg and the slew
+path's current at that level, which must be nothing. t_startup is 15 us: the init window
+ends 11.7 us after the supply reaches 1.71 V on the 10 us ramp.
+
+The bench clock of the power-up benches is a kit buf_2 on the bench rail vio, in bursts: 20
+cycles from the supply at 1.2 V, then from 0.5 us before rst_n rises to a few cycles past
+the window, and in powerup_pdhigh again from 0.5 us before PD falls.
+
+The power-up figures in the CI run of d6c546b, and at the four crossings outside CI (`signoff
+sim` on a copy of signoff/listral.toml whose corners are the crossings, commit d6c546b):
+
+| corner | startup_us, 10 us and 1 us ramp | VGT against vg, 10 us and 1 us ramp | level_off_pct | slew at the level |
+|---|---|---|---|---|
+| tt | 3.30, 5.09 | 0.085 %, 0.204 % | 0.027 % | 0.008 uA |
+| ss_cold | 3.94, 5.54 | 0.484 %, 0.731 % | 0.261 % | 0.0001 uA |
+| ss_hot | 3.56, 5.52 | 0.396 %, 0.600 % | 0.269 % | 0.066 uA |
+| ff_cold | 3.07, 4.60 | 0.131 %, 0.073 % | 0.207 % | 0.0006 uA |
+| ff_hot | 2.85, 4.72 | 0.193 %, 0.126 % | 0.285 % | 0.189 uA |
+| ss, 1.71 V, -40 C, res and cap low | 3.28, 4.90 | 0.357 %, 0.471 % | 0.267 % | 0.0001 uA |
+| ff, 1.71 V, 85 C | 2.52, 4.74 | 0.194 %, 0.118 % | 0.270 % | 0.156 uA |
+| tt, res high, cap low | 3.62, 5.33 | 0.113 %, 0.277 % | 0.028 % | 0.007 uA |
+| tt, res low, cap high | 2.96, 4.79 | 0.066 %, 0.146 % | 0.027 % | 0.010 uA |
+
+rfin reads within 0.005 % of VGT in every run. wake_after_powerup reads 34 to 64 ns with PD
+falling at 15 us. The bias bench at the same four crossings reads the hold 1.53, 0.92, 0.59
+and 0.74 % off vg (listed), vcas_settle 0 ns, the steepest fall of the cells' current 18.7,
+11.8, 9.1 and 12.8 mA/us, and the bias blocks' PD current 0.71 to 0.95 uA.
+
+89. **init stayed low until the clock burst.** In the first powerup run at tt VGT sat at
+    0.02 V until 10.5 us. The sequencer's model takes its power-on reset only on a clock
+    edge, and the buffer on the ramping vio passes no edge early in the ramp. Fix: a burst
+    of 20 cycles once the supply is at 1.2 V.
+90. **The slew output leaked into vg.** With MLO at L = 0.15 um the off output leaked
+    0.55 uA at ff_hot and put VGT 2.5 mV above vgi through the vg switch (scratch DC sweep).
+    Fix: L = 0.2 um, 1.24 nA off at ff_hot (powerup_level).
+91. **A plain sense did not track the replica.** One unit of M1R with its source on vss put
+    the slew's threshold between -5.4 and -10.3 % of the level over the corners, and half of
+    it moved the threshold onto the level (scratch DC sweeps). Fix: a scaled replica with its
+    own degeneration and cascode, -1.8 to -2.0 % at every corner.
+92. **VGT and rfin missed 1 % of vg at the slow corners with a power-up replica ten times
+    the replica**: 1.30 % at ss_cold and 1.17 % at ss_hot from the 10 us ramp, 1.66 % and
+    1.62 % from the 1 us ramp (powerup and its 1 us variant at the five corners on
+    c20233d). Once the slew path had stopped about 2 % under the level, only the replica's
+    5 to 7 mS pulled VGT on, through XMTI's 165 ohm: a time constant near 7.5 us, and VGT
+    was 1.53 % under the main vgi when init fell (the 1 us ramp at ss_cold with VGT saved).
+    XMTI twice as wide gave 1.42 %. A threshold closer to the level would let the slew path
+    set the level under mismatch (review R41). Fix: the power-up replica thirty times the
+    replica and XMTI three times as wide, 0.73 % at ss_cold from the 1 us ramp (`signoff
+    sim signoff/listral.toml powerup --corner ss_cold --at t_ramp=1u`). What remains is the
+    power-up replica's own offset from the main replica (0.26 % at ss_cold in
+    powerup_level) and about 0.2 % still settling when init falls.
+93. **vcas_settle depended on where PD falls in a clock period.** fc rises with PD's fall
+    and fell on the eighth clock edge, so the window lasted 70 to 80 ns. With a 72 ns window
+    vcas was 4.75 % short when fc fell at ss_cold and settled 360 ns later (56 ns at ss_hot;
+    the shortened bias deck with fc from a kit gate), and with the sequencer in the deck
+    388 ns. The bias bench had read 0 ns because its PD pin, 3 ns slow into its 1 pF, left
+    the window at 82 ns. Fix: fc falls on the ninth edge, so the window lasts 80 to 90 ns;
+    the bias and stab benches take the shortest one, 80 ns, from a kit nor gate.
+
+## Run time within the budget
+
+A transient's cost is its time points times its devices, and every clock edge is a
+breakpoint of the whole circuit. The benches were cut on those two levers, each figure kept
+with its meaning. CPU time (user plus sys) of one run at tt, from `/usr/bin/time -f "%U %S"
+signoff sim signoff/listral.toml BENCH --corner tt --samples 0`. "Before" is commit 6309400
+run side by side with "after" where both are given, so that both carry the same load; the
+bias benches' "before" is a run of every bench at tt, eight at a time, on 6309400.
+
+| bench | before (s) | after (s) | what changed |
+|---|---|---|---|
+| bias | 398 | 12 to 17 | one 6.4 us run from the operating point in place of 26 us: PD held for t_pd_min (5 us) in place of 20 us (about 23 s); fc from a kit nor gate with the sequencer's shortest window in place of its model and 700 clock cycles (about 40 s); the hold error and the PD current from the copy held in power-down from its own operating point |
+| pdown | 53 | 8 to 10 | the entry run ends at 5.3 us, once the cells' current is under 1 %; the PD current from the PD-high operating point and a 2 us transient; no sequencer |
+| stab | 146 | 41 to 45 | no sequencer in the mirror-ready step (146 to 65 s); the 1 us ramp run 12 us in place of 20 us, the 1 ms ramp at 500 ns steps, the hold start-up 9 us in place of 21 us (65 to 45 s) |
+| bias_mm, 30 samples | 163 | 86 | on values from the operating point and a 210 ns run (163 to 128 s); steps of at most 0.2 ns (128 to 86 s) |
+| wake | 166 | 104 | KLU (10 %); the clock only through reset and the wake-up (7 % of the points); the tone gated off 2.5 us after PD rises in place of 4 us, and steps up to 5 ns while it is off (32 % of the points) |
+| wake_pdstart | 140 | 74 | the on-state copy's tone gated on with the judged copy's; the clock only through reset and the wake-up |
+| wake_short | 63 | 33 | the clock only through reset and the wake-up (16 % of the points); PD rises at 0.25 us (17 %) |
+| prbs | 103 | 45 | steps up to 5 ps in place of 2 ps (103 to 48 s); KLU |
+| compress | 73 | 54 | 28 steps to +3 dBm available in place of 35, 5 dB past the highest compression point; KLU |
+| power, 30 samples | 178 | 47 | steps up to 5 ns: the on state needs no 0.1 ns cap |
+| powerup | 293 | 119 | the init window of 1024 clocks, the run ending 2 us after it (23.3 us in place of 56 us); the buffered clock in bursts |
+| powerup_pdhigh | 330 | 175 | as powerup, PD falling 15 us after the supply reaches 1.71 V in place of 45 us |
+| powerup at the 1 us ramp | | 135 | new |
+| powerup_level | | 2 | new |
+
+The power-up benches stay above the 100 s aimed at: the 1024-clock window with a kit
+buffer on the clock costs about 2,200 breakpoints a run.
+
+KLU gave the same figures everywhere it was tried. It saved about 10 % in wake, compress and
+prbs, nothing in wake_short, ringdown, sparam, power, bias, pdown and bias_mm, and made the
+stab step slower (14.1 against 12.9 s). It is kept where it saved time.
+
+The faults run side by side, and each reruns its row at every corner, one after another:
+bias_filter_bypass on the short bias bench took 81 s for its five corners and
+bias_rsr_length 152 s for its 30 samples (`signoff run signoff/listral.toml --only faults` on
+739cc8f, which then starts a whole spec run of its own, stopped there).
+
+Wall time of each bench at each corner in the CI run of commit d6c546b (`.ci/run` on a clean
+clone, 8 cores, benches side by side, read from the run folders' file times). The whole run
+took 12 min 29 s and 74.9 CPU-minutes (user 72 min 43 s, sys 2 min 11 s): listral's rows
+576 s, its faults 104 s, and before them the set-up, pytest (98 tests) and the two drawn
+cells' sign-off. The run of 6309400 took 75 min 25 s and 312 CPU-minutes.
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| powerup, 10 us ramp | 103 s | 108 s | 112 s | 114 s | 108 s | 545 s |
+| powerup, 1 us ramp | 114 s | 120 s | 117 s | 112 s | 113 s | 576 s |
+| powerup_pdhigh | 145 s | 157 s | 166 s | 166 s | 161 s | 795 s |
+| wake_pdstart | 97 s | 76 s | 105 s | 77 s | 90 s | 445 s |
+| wake | 86 s | 85 s | 89 s | 85 s | 82 s | 427 s |
+| compress | 47 s | 45 s | 43 s | 46 s | 46 s | 227 s |
+| prbs | 45 s | 46 s | 43 s | 43 s | 46 s | 223 s |
+| stab | 42 s | 39 s | 40 s | 42 s | 43 s | 206 s |
+| wake_short | 31 s | 32 s | 30 s | 30 s | 28 s | 151 s |
+| ringdown | 26 s | 28 s | 27 s | 30 s | 24 s | 135 s |
+| bias | 11 s | 11 s | 12 s | 12 s | 12 s | 58 s |
+| pdown | 7 s | 7 s | 7 s | 6 s | 6 s | 33 s |
+| model | 5 s | 4 s | 4 s | 4 s | 3 s | 20 s |
+| noise | 3 s | 3 s | 1 s | 3 s | 1 s | 11 s |
+| sparam, power, linecap, powerup_level | 1 to 4 s | | | | | |
+| sparam and power, 30 samples at tt each | | | | | | 105 s |
+| bias_mm, 30 samples at tt | | | | | | 102 s |
+
+The faults ran side by side in 104 s: the longest is bias_rsr_length, whose row reruns
+bias_mm's 30 samples one after another.
+
+94. **KLU made wake_pdstart five times as long** (400 against 74 CPU-s at tt, the same 48 ns).
+    From the PD-high operating point the step was cut eightfold again and again where
+    nothing moves, 3,540 points from 0.05 to 0.7 us against 661 without KLU. The cause was
+    not found. Fix: no KLU in wake_pdstart.
+95. **KLU moved the ring-down figure** from 159.47 to 161 dB at tt, a figure at the solver's
+    noise floor, and saved no time. Fix: ringdown keeps its solver.
+96. **The power-down current rises for tens of microseconds after PD.** Floating inner nodes
+    of bias_mirror (o4, o5) and iref charge by leakage, and copy A's current went from
+    0.54 uA 3.7 us after PD to 0.73 uA at 9.7 us (tt). A short hold reads it low. Fix: the
+    current is taken at the PD-high operating point followed by a short transient whose
+    halves agree within 2 %: 0.742 uA at tt against 0.7425 uA from the earlier 20 us hold.
+97. **pdown's second run lost the first run's value** ("&vdmax: no such variable"), since a
+    new transient starts a plot of its own. Fix: the value is kept in a control variable.
+98. **vbp's overshoot follows fc's edge to a tenth of a nanosecond**: 1.05 to 1.40 % at tt
+    for bench fc edges up to 2 ns apart, the race between the fast-charge switch and the
+    mirror's start. The stab step takes fc from a nor gate on the PD pin, as the sequencer
+    makes it; the worst corner reads 1.89 % against 10 %.
