@@ -30,7 +30,13 @@ class Loop:
     pd: bool = False
     fc: bool = False
     init: bool = False
+    load: str = ""
 
+
+# The slew path carries nothing at the power-up replica's level, so its loop is taken with
+# 300 ohm on VGT (about 3 mA), which holds VGT under the slew path's threshold at every
+# corner.
+SLEW_LOAD = "* load on VGT that holds the slew path on\nRslew vgt 0 300\n"
 
 # Each loop is broken at the gates that its net drives, and a probe joins the two sides.
 LOOPS = (
@@ -40,6 +46,7 @@ LOOPS = (
     Loop("powerup", "bias_mirror", "vgi", ("XM1R", "XM1I"), init=True),
     Loop("powerup_pd", "bias_mirror", "vgi", ("XM1R", "XM1I"), pd=True, init=True),
     Loop("hold", "bias_mirror", "hn", ("XHN2", "XHS5"), pd=True),
+    Loop("slew", "bias_mirror", "ls", ("XMLM",), init=True, load=SLEW_LOAD),
 )
 
 
@@ -239,7 +246,7 @@ def loop_deck(header, netlist, loop):
 Vdd vdd 0 {{vdd}}
 Vio vio 0 {{vdd}}
 {pins(loop.pd, loop.fc, loop.init)}
-{AMPLIFIER}
+{AMPLIFIER}{loop.load}
 Xref vdd 0 pd init iref{ports['bias_ref']} {name['bias_ref']}
 Xmir vdd 0 pd fc init iref vgt vcas{ports['bias_mirror']} {name['bias_mirror']}
 

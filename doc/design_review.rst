@@ -321,7 +321,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
        powerup runs from the 10 us and the 1 us ramp and judges VGT and rfin against the
        main replica's vgi.
      - rows powerup_vgt, powerup_rfin, powerup_fast_vgt and powerup_fast_rfin (at
-       most 1 %), startup, wake_after_powerup
+       most 1 %), startup, wake_after_powerup; the slew path's loop in the stab bench
+       (row bias_loop_stability)
    * - R39
      - Cutting only the init window leaves about 130 CPU-minutes before the refresh and
        standby benches, and the buffered bench clock makes the power-up benches longer.

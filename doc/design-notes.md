@@ -991,3 +991,11 @@ bias_mm's 30 samples one after another.
     for bench fc edges up to 2 ns apart, the race between the fast-charge switch and the
     mirror's start. The stab step takes fc from a nor gate on the PD pin, as the sequencer
     makes it; the worst corner reads 1.89 % against 10 %.
+99. **The slew path's loop had no margin shown.** At the operating point with init high the
+    slew path carries nothing, so the stab bench's power-up loop does not see it. Fix: a loop
+    of its own in stab, broken at MLM's gate with 300 ohm on VGT, which holds VGT under the
+    threshold at every corner: loop gain 5.4 to 6.2 dB, unity near 0.13 to 0.32 MHz on the
+    20 nF, phase margin 135.9 to 139.7 deg (scratch runs of that loop on the netlists of the
+    CI run of d6c546b). Loads of 150 to 600 ohm put its gain between -12.5 and 8.5 dB, with
+    at least 130 deg wherever it reaches unity; at 120 ohm at ss_cold, and at 400 ohm and
+    above at some corners, the sweep's top did not fall, which the margin routine refuses.
