@@ -79,11 +79,13 @@ notes.
 
 ## Results
 
-The figures below come from one CI run of `.ci/run` on a clean clone of commit d6c546b,
-2026-12-21, with an empty HOME and CI=true on 8 cores. It took 12 min 29 s of wall time and
-74.9 CPU-minutes (user 72 min 43 s, sys 2 min 11 s), of which listral's rows took 576 s and
-its faults 104 s. pytest passed 98 tests, da_cell and da_term ended SIGNOFF PASS, and
-listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. The core is simulated
+The figures below come from the CI run of `.ci/run` on a clean clone of commit d01774c,
+2026-12-21, with an empty HOME and CI=true on 8 cores. It took 14 min 49 s of wall time and
+87.5 CPU-minutes (user 85 min 1 s, sys 2 min 29 s), of which listral's rows took 678 s and
+its faults 127 s. pytest passed 99 tests, da_cell and da_term ended SIGNOFF PASS, and
+listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. An earlier run of
+d6c546b, the same circuits without the slew path's loop in the stab bench, gave the same
+figures in 12 min 29 s and 74.9 CPU-minutes. The core is simulated
 from its extraction: da_cell and da_term are drawn (layout/), and listral.toml gives their
 layouts, so every bench runs on Magic's extraction of them, da_cell's with its fingers
 merged (layout/merge_fingers.py). The bias blocks are not drawn and stay schematic with

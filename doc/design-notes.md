@@ -972,7 +972,11 @@ cells' sign-off. The run of 6309400 took 75 min 25 s and 312 CPU-minutes.
 | bias_mm, 30 samples at tt | | | | | | 102 s |
 
 The faults ran side by side in 104 s: the longest is bias_rsr_length, whose row reruns
-bias_mm's 30 samples one after another.
+bias_mm's 30 samples one after another. The final CI run, of commit d01774c, which adds the
+slew path's loop to stab (note 99), took 14 min 49 s and 87.5 CPU-minutes (user 85 min 1 s,
+sys 2 min 29 s), listral's rows 678 s and its faults 127 s, with the same figures. Its
+benches ran 10 to 25 % longer than in the run of d6c546b with the same decks (powerup_pdhigh
+185 to 200 s a corner, wake_pdstart 104 to 128 s), and stab 43 to 58 s.
 
 94. **KLU made wake_pdstart five times as long** (400 against 74 CPU-s at tt, the same 48 ns).
     From the PD-high operating point the step was cut eightfold again and again where
@@ -995,7 +999,6 @@ bias_mm's 30 samples one after another.
     slew path carries nothing, so the stab bench's power-up loop does not see it. Fix: a loop
     of its own in stab, broken at MLM's gate with 300 ohm on VGT, which holds VGT under the
     threshold at every corner: loop gain 5.4 to 6.2 dB, unity near 0.13 to 0.32 MHz on the
-    20 nF, phase margin 135.9 to 139.7 deg (scratch runs of that loop on the netlists of the
-    CI run of d6c546b). Loads of 150 to 600 ohm put its gain between -12.5 and 8.5 dB, with
+    20 nF, phase margin 135.9 to 139.7 deg (stab in the CI run of d01774c). Loads of 150 to 600 ohm put its gain between -12.5 and 8.5 dB, with
     at least 130 deg wherever it reaches unity; at 120 ohm at ss_cold, and at 400 ohm and
     above at some corners, the sweep's top did not fall, which the margin routine refuses.
