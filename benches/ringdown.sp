@@ -5,8 +5,6 @@ Listral ringdown: 10 ps current kicks into G2 and D3, decay of the 5..20 GHz con
 .include benches/lib/drivers.spice
 .param kg=1m kd=0
 
-.options klu
-
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
 Xidle pd fc init vdd vio 0 logic_idle
