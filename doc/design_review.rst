@@ -258,8 +258,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
        it, DC states from an operating point and a short transient, the tone only where a
        figure reads it, KLU where it saves time; faults on short benches; the init window
        cut to 1024 clocks.
-     - the CI run of d01774c: 87.5 CPU-minutes, 14 min 49 s on 8 cores, faults
-       127 s, every row, corner, sample and fault run (design notes, Run time within the
+     - the CI run of 9bec5b2: 79.0 CPU-minutes, 13 min 22 s on 8 cores, faults
+       105 s, every row, corner, sample and fault run (design notes, Run time within the
        budget)
    * - R31
      - The replica's 0.88 mS cannot correct VGT in the 80 ns fast-charge window through
@@ -294,8 +294,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - The power-up made shorter (1024 clocks with a slew path, t_startup 15 us) and the
        bias bench cut from 26 us with two full copies to 6.4 us; each lever's saving is
        tabled in the design notes.
-     - the CI run of d01774c: 87.5 CPU-minutes, 14 min 49 s on 8 cores, faults
-       127 s, every row, corner, sample and fault run (design notes, Run time within the
+     - the CI run of 9bec5b2: 79.0 CPU-minutes, 13 min 22 s on 8 cores, faults
+       105 s, every row, corner, sample and fault run (design notes, Run time within the
        budget)
    * - R36
      - Today's vg switch moves VGT by under 2.3 uS at ss_cold, a time constant above
@@ -330,8 +330,8 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - The bench clock is a kit buffer again and runs only through reset, the init window
        and the wake-ups. The budget is 150 CPU-minutes with the faults within 10 minutes,
        and every saving was measured before it was counted.
-     - the CI run of d01774c: 87.5 CPU-minutes, 14 min 49 s on 8 cores, faults
-       127 s, every row, corner, sample and fault run (design notes, Run time within the
+     - the CI run of 9bec5b2: 79.0 CPU-minutes, 13 min 22 s on 8 cores, faults
+       105 s, every row, corner, sample and fault run (design notes, Run time within the
        budget)
    * - R40
      - A sleep clock from the host leaves VGT unheld when it stops, or a window open.

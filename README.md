@@ -79,13 +79,14 @@ notes.
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit d01774c,
-2026-12-21, with an empty HOME and CI=true on 8 cores. It took 14 min 49 s of wall time and
-87.5 CPU-minutes (user 85 min 1 s, sys 2 min 29 s), of which listral's rows took 678 s and
-its faults 127 s. pytest passed 99 tests, da_cell and da_term ended SIGNOFF PASS, and
-listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. An earlier run of
-d6c546b, the same circuits without the slew path's loop in the stab bench, gave the same
-figures in 12 min 29 s and 74.9 CPU-minutes. The core is simulated
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 9bec5b2,
+2026-12-21, with an empty HOME and CI=true on 8 cores. It took 13 min 22 s of wall time and
+79.0 CPU-minutes (user 76 min 45 s, sys 2 min 18 s), of which listral's rows took 600 s and
+its faults 105 s. pytest passed 99 tests, da_cell and da_term ended SIGNOFF PASS, and
+listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. Two earlier runs of
+the same circuits gave the same figures but the ring-down's: d6c546b in 12 min 29 s and
+74.9 CPU-minutes, and d01774c, with the slew path's loop added to the stab bench, in 14 min
+49 s and 87.5 CPU-minutes. The core is simulated
 from its extraction: da_cell and da_term are drawn (layout/), and listral.toml gives their
 layouts, so every bench runs on Magic's extraction of them, da_cell's with its fingers
 merged (layout/merge_fingers.py). The bias blocks are not drawn and stay schematic with
@@ -123,7 +124,7 @@ The project's own rows (signoff/listral.toml), from the same run:
 |---|---|---|---|---|
 | power_budget | R19 | at most 40 mW at tt | 28.2 mW | |
 | power_corners | R19 | at most 60 mW | 28.2 mW | 36.1 mW (ff_hot); 20.8 mW (ss_cold) |
-| ringdown_decay | R5 | at least 40 dB | 150 dB | 150 dB (tt) |
+| ringdown_decay | R5 | at least 40 dB | 160 dB | 159 dB (ff_cold) |
 | wake_drain_max (wake.vd_max_v) | R3 | at most 1.95 V | 1.848 V | 1.938 V (ff_cold) |
 | pd_entry_kick (pdown.vd_max_v) | R3, S3 | at most 1.95 V | 1.810 V | 1.910 V (ff_cold) |
 | pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 16.7 mA/us (ff_cold) |

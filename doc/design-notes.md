@@ -972,18 +972,23 @@ cells' sign-off. The run of 6309400 took 75 min 25 s and 312 CPU-minutes.
 | bias_mm, 30 samples at tt | | | | | | 102 s |
 
 The faults ran side by side in 104 s: the longest is bias_rsr_length, whose row reruns
-bias_mm's 30 samples one after another. The final CI run, of commit d01774c, which adds the
+bias_mm's 30 samples one after another. A later CI run, of commit d01774c, which adds the
 slew path's loop to stab (note 99), took 14 min 49 s and 87.5 CPU-minutes (user 85 min 1 s,
 sys 2 min 29 s), listral's rows 678 s and its faults 127 s, with the same figures. Its
 benches ran 10 to 25 % longer than in the run of d6c546b with the same decks (powerup_pdhigh
-185 to 200 s a corner, wake_pdstart 104 to 128 s), and stab 43 to 58 s.
+185 to 200 s a corner, wake_pdstart 104 to 128 s), and stab 43 to 58 s. The last, of
+9bec5b2 (ringdown without KLU, note 95), took 13 min 22 s and 79.0 CPU-minutes (user 76 min
+45 s, sys 2 min 18 s), rows 600 s and faults 105 s.
 
 94. **KLU made wake_pdstart five times as long** (400 against 74 CPU-s at tt, the same 48 ns).
     From the PD-high operating point the step was cut eightfold again and again where
     nothing moves, 3,540 points from 0.05 to 0.7 us against 661 without KLU. The cause was
     not found. Fix: no KLU in wake_pdstart.
-95. **KLU moved the ring-down figure** from 159.47 to 161 dB at tt, a figure at the solver's
-    noise floor, and saved no time. Fix: ringdown keeps its solver.
+95. **KLU moved the ring-down figure**, which sits at the solver's noise floor, and saved no
+    time: 159.47 against 161 dB at tt on 6309400's cells, and 150 to 163 dB against 159 to
+    160 dB over the corners on d6c546b's (CI run of d01774c, where KLU had stayed in the
+    deck, against `signoff sim` of each corner without it). Fix: ringdown keeps its solver
+    (159 to 160 dB in the CI run of 9bec5b2).
 96. **The power-down current rises for tens of microseconds after PD.** Floating inner nodes
     of bias_mirror (o4, o5) and iref charge by leakage, and copy A's current went from
     0.54 uA 3.7 us after PD to 0.73 uA at 9.7 us (tt). A short hold reads it low. Fix: the
@@ -996,9 +1001,10 @@ benches ran 10 to 25 % longer than in the run of d6c546b with the same decks (po
     mirror's start. The stab step takes fc from a nor gate on the PD pin, as the sequencer
     makes it; the worst corner reads 1.89 % against 10 %.
 99. **The slew path's loop had no margin shown.** At the operating point with init high the
-    slew path carries nothing, so the stab bench's power-up loop does not see it. Fix: a loop
-    of its own in stab, broken at MLM's gate with 300 ohm on VGT, which holds VGT under the
-    threshold at every corner: loop gain 5.4 to 6.2 dB, unity near 0.13 to 0.32 MHz on the
-    20 nF, phase margin 135.9 to 139.7 deg (stab in the CI run of d01774c). Loads of 150 to 600 ohm put its gain between -12.5 and 8.5 dB, with
-    at least 130 deg wherever it reaches unity; at 120 ohm at ss_cold, and at 400 ohm and
-    above at some corners, the sweep's top did not fall, which the margin routine refuses.
+    slew path carries nothing, so the stab bench's power-up loop does not see it. Fix: a
+    loop of its own in stab, broken at MLM's gate with 300 ohm on VGT, which holds VGT under
+    the threshold at every corner: loop gain 5.4 to 6.2 dB, unity near 0.13 to 0.32 MHz on
+    the 20 nF, phase margin 135.9 to 139.7 deg (stab in the CI run of d01774c). Loads of 150
+    to 600 ohm put its gain between -12.5 and 8.5 dB, with at least 130 deg wherever it
+    reaches unity; at 120 ohm at ss_cold, and at 400 ohm and above at some corners, the
+    sweep's top did not fall, which the margin routine refuses.
