@@ -12,10 +12,13 @@ Cpd pd 0 1p
 Vfcs fcs 0 pulse(0 {vdd} 30n 50p 50p 80n 1)
 Xdfc fcs 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 * bias blocks
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init iref vgt vcas bias_mirror
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
+Cosc osc 0 10f
 
 * a bench switch empties vcas during the PD pulse, as a long power-down would
 Vdis dis 0 pulse(0 {vdd} 11n 50p 50p 18n 1)

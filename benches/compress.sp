@@ -18,7 +18,7 @@ Listral compress: output 1-dB compression at 1 GHz from a tone stepped up 1 dB e
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 * port 1: the stepped tone, 50 ohm source resistor, AC coupling; the steps fall on zero
 * crossings of the tone
 Bsrc s1 0 V = a0 * pow(10, floor(max(time - t0 + 1p, 0) / tstep) / 20) * sin(2 * pi * f0 * time)
@@ -30,7 +30,9 @@ R2 p2 0 50
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
 
 .control
 set num_threads=1

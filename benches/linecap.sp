@@ -5,9 +5,10 @@ Listral linecap: the capacitance that one cell puts on each line, at 1 GHz
 * bias from the real blocks, vg decoupled as VGT is
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init iref vg vcas bias_mirror
+Xidle pd fc init rw rs vdd vio 0 logic_idle
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vg vcas osc bias_mirror
+Cosc osc 0 10f
 Cvg vg 0 10n
 
 * one cell with its line pads; ac sources on the gate and on the drain in turn

@@ -10,7 +10,7 @@ Listral noise: noise figure at 1 GHz from .noise, 50 ohm source at 290 K
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 * port 1: EMF V1 behind the 50 ohm source resistor (set to 290 K below)
 V1 s1 0 dc 0 ac 1
 R1 s1 p1 50
@@ -21,7 +21,9 @@ R2 p2 0 50 noisy=0
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
 
 * isolated checks, driven by Vchk through noiseless transconductors
 Vchk cin 0 dc 0 ac 1

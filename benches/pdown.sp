@@ -29,7 +29,12 @@ Cpd pd 0 1p
 * are left out.
 Xdfc 0 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
+* the sequencer's refresh outputs, idle
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 .options klu
 

@@ -5,7 +5,7 @@ Listral power: supply power at the on operating point, from a transient
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 R1 p1 0 50
 XCin p1 rfin cac
 XCout rfout p2 cac
@@ -13,7 +13,9 @@ R2 p2 0 50
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
 
 .control
 set num_threads=1

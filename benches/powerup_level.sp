@@ -14,8 +14,11 @@ Xdpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
 Xdfc 0 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit inits 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init iref vgt vcas bias_mirror
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
+Cosc osc 0 10f
 Cg vgt 0 10n
 
 .control

@@ -9,7 +9,7 @@ Listral prbs: 2.5 Gb/s PRBS7 through the amplifier, every bit recovered
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 * port 1: EMF from the stimulus file, 50 ohm source resistor, AC coupling
 Asrc %v([s1]) prbs_emf
 .model prbs_emf filesource (file="prbs_in.txt" amploffset=[0] amplscale=[1]
@@ -22,7 +22,9 @@ R2 p2 0 50
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
 
 .control
 set num_threads=1

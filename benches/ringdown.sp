@@ -7,7 +7,7 @@ Listral ringdown: 10 ps current kicks into G2 and D3, decay of the 5..20 GHz con
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 R1 p1 0 50
 XCin p1 rfin cac
 XCout rfout p2 cac
@@ -16,8 +16,9 @@ XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
 Xcore rfin rfout vgt vdt vcas 0 g2 d3 da_core
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init iref vgt vcas bias_mirror
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
+Cosc osc 0 10f
 * the kicks: current into the tap, 10 ps flat, 1 ps edges
 Ikg 0 g2 pulse(0 {kg} 0.5n 1p 1p 10p 1)
 Ikd 0 d3 pulse(0 {kd} 0.5n 1p 1p 10p 1)

@@ -11,7 +11,7 @@ Listral sparam: S-parameters 10 MHz to 20 GHz, 50 ohm ports, stability factor mu
 * supply, power-down off, fast charge off
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Xidle pd fc init vdd vio 0 logic_idle
+Xidle pd fc init rw rs vdd vio 0 logic_idle
 * port 1: 50 ohm source, AC coupling into RFIN
 V1 s1 0 dc 0 ac 2
 R1 s1 p1 50
@@ -25,7 +25,9 @@ XLch vdd rfout choke
 * termination-node decaps
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
 
 .control
 set num_threads=1

@@ -30,6 +30,8 @@ class Loop:
     pd: bool = False
     fc: bool = False
     init: bool = False
+    rw: bool = False
+    rs: bool = False
     load: str = ""
 
 
@@ -41,11 +43,11 @@ SLEW_LOAD = "* load on VGT that holds the slew path on\nRslew vgt 0 300\n"
 # Each loop is broken at the gates that its net drives, and a probe joins the two sides.
 LOOPS = (
     Loop("ref", "bias_ref", "vn", ("XMN2", "XMS2")),
-    Loop("replica", "bias_mirror", "vgi", ("XM1R", "XM1I")),
-    Loop("replica_fc", "bias_mirror", "vgi", ("XM1R", "XM1I"), fc=True),
-    Loop("powerup", "bias_mirror", "vgi", ("XM1R", "XM1I"), init=True),
-    Loop("powerup_pd", "bias_mirror", "vgi", ("XM1R", "XM1I"), pd=True, init=True),
-    Loop("hold", "bias_mirror", "hn", ("XHN2", "XHS5"), pd=True),
+    Loop("replica", "bias_mirror", "vgi", ("XM1I",)),
+    Loop("replica_fc", "bias_mirror", "vgi", ("XM1I",), fc=True),
+    Loop("powerup", "bias_mirror", "vgi", ("XM1I",), init=True),
+    Loop("powerup_pd", "bias_mirror", "vgi", ("XM1I",), pd=True, init=True),
+    Loop("window", "bias_mirror", "vgi", ("XM1I",), pd=True, rw=True, rs=True),
     Loop("slew", "bias_mirror", "ls", ("XMLM",), init=True, load=SLEW_LOAD),
 )
 
@@ -214,12 +216,14 @@ def includes(header, netlist):
             f'.include "{ROOT}/benches/lib/passives.spice"\n')
 
 
-def pins(pd, fc, init):
-    """Logic pins held by kit buffers: pd from a bench driver on vio, fc and init from the
-    sequencer's output cells on the macro's supply."""
+def pins(pd, fc, init, rw=False, rs=False):
+    """Logic pins held by kit buffers: pd from a bench driver on vio, fc, init, rw and rs from
+    the sequencer's output cells on the macro's supply."""
     return (f"Xdpd {'vio' if pd else '0'} 0 0 vio vio pd sky130_fd_sc_hd__buf_2\n"
             f"Xdfc {'vdd' if fc else '0'} 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2\n"
-            f"Xdinit {'vdd' if init else '0'} 0 0 vdd vdd init sky130_fd_sc_hd__buf_2\n")
+            f"Xdinit {'vdd' if init else '0'} 0 0 vdd vdd init sky130_fd_sc_hd__buf_2\n"
+            f"Xdrw {'vdd' if rw else '0'} 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2\n"
+            f"Xdrs {'vdd' if rs else '0'} 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2\n")
 
 
 AMPLIFIER = """* the amplifier on its bench parts, as the sparam bench wires it
@@ -245,10 +249,11 @@ def loop_deck(header, netlist, loop):
 
 Vdd vdd 0 {{vdd}}
 Vio vio 0 {{vdd}}
-{pins(loop.pd, loop.fc, loop.init)}
+{pins(loop.pd, loop.fc, loop.init, loop.rw, loop.rs)}
 {AMPLIFIER}{loop.load}
-Xref vdd 0 pd init iref{ports['bias_ref']} {name['bias_ref']}
-Xmir vdd 0 pd fc init iref vgt vcas{ports['bias_mirror']} {name['bias_mirror']}
+Xref vdd 0 pd init rw iref{ports['bias_ref']} {name['bias_ref']}
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc{ports['bias_mirror']} {name['bias_mirror']}
+Cosc osc 0 10f
 
 * the probe: 0 V in DC, so the loop stays closed at its operating point
 Vstb stab_y stab_x dc 0 ac 1
@@ -354,9 +359,12 @@ Xddone dones 0 0 vio vio done sky130_fd_sc_hd__buf_2
 Xfc pd done 0 0 vdd vdd fcn sky130_fd_sc_hd__nor2_1
 Xdfc fcn 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 {STEP_LOAD}
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init iref vgt vcas bias_mirror
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
+Cosc osc 0 10f
 
 .control
 save pd xmir.vbp xmir.rdy vcas
@@ -420,8 +428,9 @@ Vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})
 Vio vio 0 pwl(0 0 {ramp:g} {{vdd}})
 {pins(False, False, False)}
 {STARTUP_LOAD}
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init irefm vgt vcas bias_mirror
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs irefm vgt vcas osc bias_mirror
+Cosc osc 0 10f
 
 .control
 save v(vdd) i(Viref)
@@ -457,61 +466,6 @@ def startup_measure(t, supply, iref, ramp, least=5e-6):
     return max(settle, 0.0), final, supply[half[0]]
 
 
-HOLD_TOL = 1e-3
-
-
-def hold_deck(header, netlist):
-    return f"""Listral stab: the hold bias's start-up at a PD edge
-{includes(header, netlist)}
-Vdd vdd 0 {{vdd}}
-Vio vio 0 {{vdd}}
-Vpd pds 0 pwl(0 0 1u 0 1.0001u {{vdd}})
-Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
-Cpd pd 0 1p
-Xdfc 0 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
-Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
-{STARTUP_LOAD}
-Xref vdd 0 pd init iref bias_ref
-Xmir vdd 0 pd fc init irefm vgt vcas bias_mirror
-
-.control
-save pd xmir.hn
-tran 2n 9u 0 2n
-linearize pd xmir.hn
-set wr_singlescale
-set wr_vecnames
-wrdata hold.dat pd xmir.hn
-quit 0
-.endc
-.end
-"""
-
-
-def hold_startup(folder, header, netlist, vdd):
-    work = folder / "hold"
-    work.mkdir(parents=True, exist_ok=True)
-    ngspice(work, "hold", hold_deck(header, netlist))
-    t, pd, hn = read_columns(work / "hold.dat", ["time", "pd", "xmir.hn"])
-    return hold_measure(t, pd, hn, vdd)
-
-
-def hold_measure(t, pd, hn, vdd, least=0.1):
-    """Time from PD rising until the hold multiplier's diode voltage hn stays within 1 mV of
-    its final value (about 3 % of its weak-inversion current), and that final value."""
-    t, pd, hn = (np.asarray(x, dtype=float) for x in (t, pd, hn))
-    if not t.shape == pd.shape == hn.shape:
-        raise StabError("garbled waveform")
-    above = pd > vdd / 2
-    rises = t[1:][~above[:-1] & above[1:]]
-    if rises.size != 1:
-        raise StabError(f"expected one PD rise, found {rises.size}")
-    final, _, _, _ = settling(t, hn, rises[0], final_window=2e-6)
-    if final < least:
-        raise StabError(f"hn ends at {final * 1e3:.1f} mV: the hold bias did not start")
-    _, _, _, settle = settling(t, hn, rises[0], tol=HOLD_TOL / final, final_window=2e-6)
-    return settle, final
-
-
 # the bench
 
 def run(folder, header, netlist, vdd):
@@ -544,9 +498,6 @@ def run(folder, header, netlist, vdd):
         values[f"iref_{label}_ua"] = final * 1e6
         values[f"ref_half_{label}_v"] = supply
 
-    settle, final = hold_startup(folder, header, netlist, vdd)
-    values["hold_start_us"] = settle * 1e6
-    values["hold_hn_v"] = final
     return values, report
 
 

@@ -61,11 +61,18 @@ Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 Xdrst rsts 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
 Xseq clk rstn pd fc initq vdd 0 wake_seq_a
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
-Xdut rfin rfout vgt vdt vdd 0 pd fc init listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
+* the oscillator output's pin and wiring load
+Cosc osc 0 10f
+* the sequencer's refresh outputs, idle
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 * on-state copy: PD, fc and init low throughout
-Xidleon pdon fcon initon vdd vio 0 logic_idle
-Xon rfinon rfouton vgton vdton vdd 0 pdon fcon initon listral
+Xidleon pdon fcon initon rwon rson vdd vio 0 logic_idle
+Xon rfinon rfouton vgton vdton vdd 0 pdon fcon initon rwon rson oscon listral
+* the oscillator output's pin and wiring load
+Coscon oscon 0 10f
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt bias_mirror vdd vss pd fc init iref vg vcas
+.subckt bias_mirror vdd vss pd fc init rw rs iref vg vcas osc
 
 * logic, minimum-size gates
 XMI1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -7,6 +7,17 @@ XMI3 fcb fc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.24
 XMI4 fcb fc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI9 initb init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI10 initb init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI19 rwb rw vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI20 rwb rw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ren = nand(pd, initb, rwb): the replica runs with the reference, series nfets three times as wide
+XMR1 ren pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR2 ren initb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR3 ren rwb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR4 ren pd r1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMR5 r1n initb r2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMR6 r2n rwb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMI21 renb ren vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI22 renb ren vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fce = nor(pd, fcb), series pfets twice as wide
 XMO1 o1 pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO2 fce fcb o1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -52,27 +63,10 @@ XMI18 fcdb fcd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0
 XMN0 iref iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 XMN1 vbp iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-* replica feed, 1.2 x MP0
-XMP1 vgi vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.22 pd=32.9 ps=39.48
 * vcas stack feed, 2.4 x MP0
 XMP2 vcs vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=12 ad=8.7 as=10.15 pd=64.58 ps=75.32
 XMPU vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cell replica, 1:33
-* M1R has two of the cell's 3 um fingers and M2R three; RSR is 3 1/3 of the cell's Rs
-* segments, 339 ohm against 33 x 10.16 ohm
-XM1R xr vgi sr vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XM2R vgi vcas xr vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=3 ad=1.74 as=1.305 pd=11.32 ps=8.87
-XRSR1 sr sra vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRSR2 sra srb vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRSR3 srb src vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRSR4 src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRSR5 src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRSR6 src vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-
-* vg switch, closed when PD and fc are low; L = 0.5 um for low leakage into VGT
-XMTN vg vge vgi vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTP vg vgeb vgi vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vcas stack
 * two lvt diodes, vcas 1.20 V at tt: M1 keeps 0.18 to 0.19 V over Vdsat at the hot corners
 XMD1 vcs vcs m1 vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=144 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
@@ -124,23 +118,23 @@ XMKN kg vcas vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMKR kg pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMWK vcas kg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* power-up path
-* While init is high a replica thirty times wider drives vgi and a wide switch closes onto vg,
-* whatever pd says. It runs at the replica's density, so vg does not move when init falls.
-* Its 1/gm and the switch together set how fast VGT and Cac_in settle once the slew path
-* has stopped, about 2.7 us on their 20 nF at ss_cold, within the 1024-clock window.
+* cell replica
+* One replica sets vg in operation, through the power-up window and in each refresh window
+* of a power-down. It has its own feed from iref and its own cascode bias, so it runs with
+* vbp held at vdd and vcas at 0, and nothing that moves vcas moves vgi. At 30/33 of a cell
+* its 1/gm and XMTI settle the 20 nF of VGT and Cac_in with about 1.3 us at ss_cold.
 XMNI ni iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-XMNIS pi init ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNIS pi ren ni vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI0 pi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMPIU pi init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* thirty times MP1
+XMPIU pi ren vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feed, 36 iref
 XMPI vgi pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=900 nf=180 ad=130.5 as=131.95 pd=968.7 ps=980.45
 * cascode bias, half the vcas stack at the same density
 XMPIC vcasr pi vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=30 nf=6 ad=4.35 as=5.22 pd=32.9 ps=39.48
 XMDI1 vcasr vcasr mi vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=72 nf=8 ad=10.44 as=11.745 pd=74.32 ps=83.61
 XMDI2 mi mi vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=72 nf=8 ad=10.44 as=11.745 pd=74.32 ps=83.61
-XMICD vcasr initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* thirty times M1R, M2R and the conductance of RSR
+XMICD vcasr renb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 20 and 30 of the cell's 3 um fingers, 30/33 of the conductance of its Rs
 XM1I xi vgi si vss sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=60 ad=26.1 as=26.97 pd=193.74 ps=200.26
 XM2I vgi vcasr xi vss sky130_fd_pr__nfet_01v8 L=0.15 W=270 nf=90 ad=39.15 as=40.02 pd=290.58 ps=297.05
 XRSI1 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
@@ -152,11 +146,11 @@ XRSI6 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI7 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI8 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRSI9 si vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-* init switch, lvt for overdrive with vgi near mid-rail at ss_cold
-XMTI vg initb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=480 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.67
+* strong path to vg, lvt for overdrive with vgi near mid-rail at ss_cold
+XMTI vg spcb vgi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=480 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.67
 * slew path
-* Adds current into vg only while vg is well below the power-up replica's level, which the
-* replica alone sets. The sense is two units of the replica on the replica's cascode bias,
+* Adds current into vg only while vg is well below the replica's level, which the replica
+* alone sets. The sense is two units of the replica on the replica's cascode bias,
 * fed at 5/6 of its density, so it takes all of its feed about 2 % under the level at every
 * corner and the remainder that the mirrors multiply is then nothing. Fed from pi and
 * pulled off by MLU, so it is off whenever init is low; vbp and vcas carry none of it.
@@ -182,101 +176,51 @@ XMLM lg ls vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.
 XMLP lg lg vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XMLO vg lg vdd vdd sky130_fd_pr__pfet_01v8 L=0.2 W=416 nf=52 ad=60.32 as=62.64 pd=431.08 ps=447.66
 XMLU lg init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vgi held low in power-down outside the window, or the wide switch passes MP1's and
-* MPI's leakage into VGT
-XMVC1 vgi pd vc1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVC2 vc1 initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MPUI holds vbp at vdd while init keeps bias_ref on with PD high, or MP2 lifts vcas at
-* ff_hot. It acts only then, since at an ordinary PD edge MP2 must not turn off before the
-* stack opens.
+* vgi held low while the replica is off, once the strong path has opened, or MPI's leakage
+* reaches VGT
+XMVC1 vgi renb vc1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVC2 vc1 spcb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPUI holds vbp at vdd while init or a refresh window keeps bias_ref on with PD high, or MP2
+* lifts vcas (276 uA at ff_hot against a sink of about 10 uA). It acts only then, since at an
+* ordinary PD edge MP2 must not turn off before the stack opens.
 XMPUI vbp piu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* piu = nand(pd, init)
+* piu = nand(pd, ren)
 XMA1 piu pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMA2 piu init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA2 piu ren vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA3 piu pd pa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMA4 pa init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA4 pa ren vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* hold bias on vg
-* A beta multiplier of its own, in weak inversion, feeds a stack of sixty 0.84/0.15 nfets
-* with one gate, which keeps the short channel's threshold as M1 does. It runs only in
-* power-down, so that it never pulls on the replica through the vg switch.
-XMHS hv pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHN1 hn hn vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHN2 hp hn hr vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XHR hr vss vss sky130_fd_pr__res_high_po w=0.35 l=666
-XHP1 hn hp hv vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHP2 hp hp hv vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice XHP2, so that the multiplier's own branches carry half the stack's current
-XHP3 vg hp hv vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-* start-up
-XHS1 st vss s1 vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHS2 s1 vss s2 vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHS3 s2 vss s3 vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHS4 s3 vss hv vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHS5 st hn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XHS6 hp st vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stack
-XMHN1 vg vg h1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN2 h1 vg h2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN3 h2 vg h3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN4 h3 vg h4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN5 h4 vg h5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN6 h5 vg h6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN7 h6 vg h7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN8 h7 vg h8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN9 h8 vg h9 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN10 h9 vg h10 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN11 h10 vg h11 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN12 h11 vg h12 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN13 h12 vg h13 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN14 h13 vg h14 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN15 h14 vg h15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN16 h15 vg h16 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN17 h16 vg h17 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN18 h17 vg h18 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN19 h18 vg h19 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN20 h19 vg h20 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN21 h20 vg h21 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN22 h21 vg h22 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN23 h22 vg h23 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN24 h23 vg h24 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN25 h24 vg h25 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN26 h25 vg h26 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN27 h26 vg h27 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN28 h27 vg h28 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN29 h28 vg h29 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN30 h29 vg h30 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN31 h30 vg h31 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN32 h31 vg h32 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN33 h32 vg h33 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN34 h33 vg h34 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN35 h34 vg h35 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN36 h35 vg h36 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN37 h36 vg h37 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN38 h37 vg h38 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN39 h38 vg h39 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN40 h39 vg h40 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN41 h40 vg h41 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN42 h41 vg h42 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN43 h42 vg h43 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN44 h43 vg h44 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN45 h44 vg h45 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN46 h45 vg h46 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN47 h46 vg h47 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN48 h47 vg h48 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN49 h48 vg h49 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN50 h49 vg h50 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN51 h50 vg h51 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN52 h51 vg h52 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN53 h52 vg h53 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN54 h53 vg h54 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN55 h54 vg h55 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN56 h55 vg h56 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN57 h56 vg h57 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN58 h57 vg h58 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN59 h58 vg h59 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHN60 h59 vg h60 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHD h60 pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* strong path control
+* XMTI closes while init is high, in a refresh window while rs is high, and in operation
+* once wk has risen, about 0.5 us after PD falls, when the replica has started and vgi has
+* settled; until then VGT holds its charge. PD rising opens it at once.
+XMWU wd pd vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWD wd pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCW wd vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XMI23 wkb wd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI24 wkb wd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI25 wk wkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI26 wk wkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* spo = nor(init, rs, wk), series pfets three times as wide
+XMS1 s1p init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMS2 s2p rs s1p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMS3 spo wk s2p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMS4 spo init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS5 spo rs vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS6 spo wk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI27 spc spo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI28 spc spo vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives XMTI's 1.3 pF of gate in about a nanosecond
+XMI29 spcb spc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMI30 spcb spc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* refresh oscillator, running while PD is high and init is low
+* osce = nor(pdb, init)
+XMO19 o6 pdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO20 osce init o6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMO21 osce pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMO22 osce init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xosc vdd vss osce osc bias_osc
 
 * wire loads: routed lengths estimated for a block of about 250 x 200 um, at 0.085 fF/um
 * (minimum-width met1 to substrate in the kit's nominal tech LEF: 25.8 aF/um2 and 40.6 aF/um
@@ -340,17 +284,33 @@ Cw_piu piu vss 3.4f
 * wire load, 20 um
 Cw_kg kg vss 1.7f
 * wire load, 40 um
-Cw_hv hv vss 3.4f
-* wire load, 30 um
-Cw_hn hn vss 2.55f
-* wire load, 40 um
-Cw_hp hp vss 3.4f
-* wire load, 20 um
-Cw_hr hr vss 1.7f
-* wire load, 40 um
 Cw_ls ls vss 3.4f
 * wire load, 40 um
 Cw_ss ss vss 3.4f
 * wire load, 80 um
 Cw_lg lg vss 6.8f
+* wire load, 60 um
+Cw_rw rw vss 5.1f
+* wire load, 100 um
+Cw_rs rs vss 8.5f
+* wire load, 60 um
+Cw_ren ren vss 5.1f
+* wire load, 60 um
+Cw_renb renb vss 5.1f
+* wire load, 20 um
+Cw_wd wd vss 1.7f
+* wire load, 40 um
+Cw_wk wk vss 3.4f
+* wire load, 40 um
+Cw_spc spc vss 3.4f
+* wire load, 150 um
+Cw_spcb spcb vss 12.8f
+* wire load, 40 um
+Cw_osce osce vss 3.4f
+* wire load, 150 um
+Cw_osc osc vss 12.8f
 .ends bias_mirror
+
+.subckt bias_osc vdd vss en osc
+XMN osc vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends bias_osc

@@ -1,14 +1,19 @@
-.subckt bias_ref vdd vss pd init iref
+.subckt bias_ref vdd vss pd init rw iref
 
 * enable logic, minimum-size gates
-* init high overrides pd, so the reference runs through the power-up window
+* init or a refresh window overrides pd, so the reference runs through the power-up window
+* and through each window of a power-down
 XMI3 initb init vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI4 initb init vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI5 rwb rw vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI6 rwb rw vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pdeb = nand(pd, initb, rwb), series nfets three times as wide
 XMA1 pdeb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA2 pdeb initb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* series nfets of the nand twice as wide
-XMA3 pdeb pd na vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMA4 na initb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA5 pdeb rwb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA3 pdeb pd na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMA4 na initb nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMA6 nb rwb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMI1 pde pdeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI2 pde pdeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -65,6 +70,10 @@ Cw_pd pd vss 3.4f
 Cw_init init vss 2.55f
 * wire load, 30 um
 Cw_initb initb vss 2.55f
+* wire load, 30 um
+Cw_rw rw vss 2.55f
+* wire load, 30 um
+Cw_rwb rwb vss 2.55f
 * wire load, 40 um
 Cw_pdeb pdeb vss 3.4f
 * wire load, 40 um

@@ -30,9 +30,9 @@ Xc3 g3 d3 vcas vss da_cell
 Xc4 g4 d4 vcas vss da_cell
 .ends da_core
 
-.subckt listral rfin rfout vgt vdt vdd vss pd fc init
+.subckt listral rfin rfout vgt vdt vdd vss pd fc init rw rs osc
 Xcore rfin rfout vgt vdt vcas vss g2 d3 da_core
-Xref vdd vss pd init iref bias_ref
+Xref vdd vss pd init rw iref bias_ref
 * vg reaches the gate line through the gate termination at vgt
-Xmir vdd vss pd fc init iref vgt vcas bias_mirror
+Xmir vdd vss pd fc init rw rs iref vgt vcas osc bias_mirror
 .ends listral

@@ -154,7 +154,7 @@ R2 p2 0 50 noisy=0
 XLch vdd rfout choke
 XDg vgt 0 decap
 XDd vdt 0 decap
-Xdut rfin rfout vgt vdt vdd 0 pd fc 0 listral
+Xdut rfin rfout vgt vdt vdd 0 pd fc 0 0 0 osc listral
 
 * replica of the source resistor for the 290 K check
 Vchk cin 0 dc 0 ac 1

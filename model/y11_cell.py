@@ -100,7 +100,7 @@ def cell_netlist(path):
 
 # ports of the bias blocks as the amplifier ties them with PD, SB, fc and init low
 BIAS_NETS = {"vdd": "vdd", "vss": "0", "pd": "0", "sb": "0", "fc": "0", "init": "0", "iref": "iref", "vg": "vg",
-             "vcas": "vcas", "en": "en"}
+             "vcas": "vcas", "en": "en", "rw": "0", "rs": "0", "osc": "osc"}
 
 
 def subckt_ports(text, name, path):

@@ -217,34 +217,3 @@ def test_a_reference_that_does_not_start_is_an_error():
     supply = np.minimum(t / 1e-6, 1) * 1.8
     with pytest.raises(stab.StabError, match="did not start"):
         stab.startup_measure(t, supply, np.full_like(t, 1e-9), 1e-6)
-
-
-def hold_waves(tau, final=0.4, t_pd=1e-6):
-    t = np.linspace(0, 21e-6, 21001)
-    pd = np.where(t < t_pd, 0.0, 1.8)
-    hn = np.where(t < t_pd, 0.0, final * (1 - np.exp(-(t - t_pd) / tau)))
-    return t, pd, hn
-
-
-def test_hold_startup_of_a_known_settling():
-    settle, final = stab.hold_measure(*hold_waves(1e-6), 1.8)
-    assert abs(settle / (1e-6 * np.log(0.4 / 1e-3)) - 1) < 0.01
-    assert abs(final - 0.4) < 1e-3
-
-
-def test_a_slower_hold_takes_longer():
-    fast, _ = stab.hold_measure(*hold_waves(0.5e-6), 1.8)
-    slow, _ = stab.hold_measure(*hold_waves(2e-6), 1.8)
-    assert slow > 3 * fast
-
-
-def test_a_hold_that_does_not_start_is_an_error():
-    t, pd, _ = hold_waves(1e-6)
-    with pytest.raises(stab.StabError, match="did not start"):
-        stab.hold_measure(t, pd, np.full_like(t, 1e-3), 1.8)
-
-
-def test_hold_without_a_pd_edge_is_an_error():
-    t, _, hn = hold_waves(1e-6)
-    with pytest.raises(stab.StabError, match="one PD rise"):
-        stab.hold_measure(t, np.zeros_like(t), hn, 1.8)
