@@ -354,3 +354,60 @@ Cw_ss ss vss 3.4f
 * wire load, 80 um
 Cw_lg lg vss 6.8f
 .ends bias_mirror
+
+.subckt bias_osc vdd vss en osc
+
+* reference, a few nA, running whenever the supply is up
+* The current is set by the self-cascode of four long pfets against the weak-inversion pair
+* XMR3 and XMR4. It is not switched by en: at these currents its nodes take tens of us to
+* settle, and the oscillator must start within a period of en rising.
+XMR1A mid1 scm vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR1B mid scm mid1 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR2A scm2 scm mid vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMR2B scm scm scm2 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* unit devices with m, since a wide 0.42 um pfet conducts far less than its width says in
+* weak inversion
+XMR3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 nb pg mid vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XMR5 nb nb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR6 pg nb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR7 scm nb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+* decoupling, so that the switching mirrors' drains do not kick the reference
+XCP pg vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCN nb vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* start-up: XMS1 feeds nb until the reference pulls pg down
+XMS1 nb start vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2 start pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCS start vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* ramp and trip
+* ramp charges from 0 until the lvt nfet XMT outpulls XMX, about 0.3 to 0.5 V. That is under
+* the output nfet's threshold, so the output draws no crowbar current along the ramp. While
+* en is low XME opens XMT, and every node rests at a rail with no current in the mirrors.
+XMC ramp pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT trip ramp tripsrc vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME tripsrc en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX trip pg vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+* regeneration, which lifts ramp to vdd once trip falls
+XMF regen trip vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG ramp reset regen vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset
+* reset rises at once after the trip, cuts the regeneration and empties ramp. It falls at
+* the starved rate of XMS after trip has recovered through XMX, and ramp starts again. XMP
+* is long: at 0.5 um it leaks more than XMS sinks at the slow corners, and at 2 um reset
+* rose so fast at ff_cold that a pulse on ramp stopped short of the output's threshold.
+XMP reset trip vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN reset trip resetsrc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS resetsrc nb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XMR ramp reset vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output, a low pulse of about a nanosecond on each trip; osc rises at the end of the pulse
+XIP osc ramp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN osc ramp vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads, 20 um each
+Cw_ramp ramp vss 1.7f
+Cw_trip trip vss 1.7f
+Cw_reset reset vss 1.7f
+.ends bias_osc

@@ -1,24 +1,39 @@
 // Precision 100 ps: under ngspice's d_cosim the Icarus shim reports an error whenever the
 // analog solver steps back past the Verilog time by more than one tick, and ngspice's
-// timestep can reach 20 ps. Every event here is a clock edge, 10 ns apart.
+// timestep can reach 20 ps. Every event here is a clock edge, 10 ns apart or more.
 `timescale 1ns / 100ps
 
-// Nine edges for the fast-charge window: PD falls at any phase of clk, so the window lasts
+// Nine edges for the fast-charge rw_q: PD falls at any phase of clk, so the rw_q lasts
 // N - 1 periods and part of one, and vcas needs 80 ns to land at ss_cold.
 module wake_seq #(
     parameter int N = 9,
-    parameter int M = 1024
+    parameter int M = 1024,
+    // refresh count, in osc cycles of 1.47 us at tt (1.25 to 2.07 us over the corners)
+    // P: a refresh period of 24 ms at tt and 23 ms at ff_hot, where the decaps' insulation
+    // sets VGT's droop
+    parameter int P = 16384,
+    // W: rw_q length; W / P sets the rw_q's share of the PD current
+    parameter int W = 8,
+    // A: the reference's start-up and vgi's settling before the rs_q path closes
+    parameter int A = 2,
+    // C: the rs_q path opens this many cycles before the replica stops; the W - A - C
+    // cycles between cover five of VGT's time constants at ss_cold
+    parameter int C = 1
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
+    input  logic osc,
     output logic fc,
-    output logic init
+    output logic init,
+    output logic rw,
+    output logic rs
 );
     localparam int CW = $clog2(N + 1);
     localparam int IW = $clog2(M + 1);
+    localparam int PW = $clog2(P);
 
-    // fast-charge window
+    // fast-charge rw_q
     logic          done;
     logic [CW-1:0] count;
 
@@ -38,7 +53,7 @@ module wake_seq #(
     // fc rises as soon as pd falls, with no clock
     assign fc = rst_n & ~pd & ~done;
 
-    // power-up window, high through reset and for M edges after it
+    // power-up rw_q, high through reset and for M edges after it
     logic [IW-1:0] init_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -50,4 +65,37 @@ module wake_seq #(
             if (init_count == IW'(M - 1)) init <= 1'b0;
         end
     end
+
+    // refresh count, in the osc domain
+    // Cleared whenever the bias runs on its own (pd low, reset or init). The clear is released
+    // asynchronously to osc, so the count waits for two edges of its own synchroniser.
+    logic          clear;
+    logic [1:0]    armed;
+    logic [PW-1:0] phase;
+    logic [PW-1:0] phase_next;
+    logic          rw_q;
+    logic          rs_q;
+
+    assign clear = ~rst_n | ~pd | init;
+    assign phase_next = (phase == PW'(P - 1)) ? '0 : phase + 1'b1;
+
+    always_ff @(posedge osc or posedge clear) begin
+        if (clear) begin
+            armed <= '0;
+            phase <= '0;
+            rw_q  <= 1'b0;
+            rs_q  <= 1'b0;
+        end else begin
+            armed <= {armed[0], 1'b1};
+            if (armed[1]) begin
+                phase <= phase_next;
+                rw_q  <= phase_next >= PW'(P - W);
+                rs_q  <= phase_next >= PW'(P - W + A) && phase_next < PW'(P - C);
+            end
+        end
+    end
+
+    // rw and rs fall with pd or reset at once, whatever osc does
+    assign rw = rw_q & pd & rst_n;
+    assign rs = rs_q & pd & rst_n;
 endmodule

@@ -5,18 +5,25 @@ module wake_seq_tb;
     localparam int N = 9;
     localparam int M = 1024;
     localparam realtime PERIOD = 10.0;
+    localparam int P = 16384;
+    localparam int W = 8;
+    localparam int A = 2;
+    localparam int C = 1;
 
     localparam int PULSES = 600;
-    localparam int MAX_CYCLES = 200000;
+    localparam int MAX_CYCLES = 600000;
     localparam int MAX_MESSAGES = 20;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic pd = 1'b0;
+    logic osc = 1'b0;
     wire  fc;
     wire  init;
+    wire  rw;
+    wire  rs;
 
-    wake_seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .fc(fc), .init(init));
+    wake_seq dut (.clk(clk), .rst_n(rst_n), .pd(pd), .osc(osc), .fc(fc), .init(init), .rw(rw), .rs(rs));
 
     int seed = 20240611;
     int failures = 0;
@@ -39,6 +46,19 @@ module wake_seq_tb;
             #(PERIOD / 2);
         end
     end
+
+    // The part's osc is asynchronous to clk and runs near 1 us. Here it rises 0.1 ns after
+    // every second clk edge: the count does not depend on its period, the bench reaches its
+    // windows sooner, and no input changes at the same instant as an osc edge.
+    int osc_edges = 0;
+
+    always @(posedge clk)
+        if (edges % 2 == 0) begin
+            #0.1;
+            osc_edges = osc_edges + 1;
+            osc = 1'b1;
+            #(PERIOD / 2) osc = 1'b0;
+        end
 
     // bounded by cycles
     always @(posedge clk)
@@ -82,6 +102,31 @@ module wake_seq_tb;
         if (ref_fc && --ref_left == 0) ref_fc = 1'b0;
         if (rst_n === 1'b1 && ref_init && --ref_init_left == 0) ref_init = 1'b0;
     end
+
+    // The refresh count is cleared while PD is low, reset is asserted or init is high. From
+    // the first osc edge after its release, the window covers edges P - W + 2 to P + 1 of
+    // every P, rs edges P - W + A + 2 to P - C + 1, and both fall as soon as PD falls.
+    int   released_osc = 0;
+    logic ref_rw = 1'b0;
+    logic ref_rs = 1'b0;
+
+    function automatic bit refresh_cleared();
+        return rst_n !== 1'b1 || pd !== 1'b1 || ref_init !== 1'b0;
+    endfunction
+
+    task automatic refresh_levels();
+        int phase;
+        if (refresh_cleared()) released_osc = 0;
+        phase = (released_osc - 2) % P;
+        ref_rw = released_osc >= 2 && phase >= P - W;
+        ref_rs = released_osc >= 2 && phase >= P - W + A && phase < P - C;
+    endtask
+
+    always @(posedge osc) begin
+        if (!refresh_cleared()) released_osc++;
+        refresh_levels();
+    end
+    always @(pd or rst_n or ref_init) refresh_levels();
 
     // release counts, compared when the next window opens
     int  fc_rise_edge = 0;
@@ -139,16 +184,55 @@ module wake_seq_tb;
     endfunction
 
     task automatic compare();
-        if (unknown(fc) || unknown(init)) begin
+        if (unknown(fc) || unknown(init) || unknown(rw) || unknown(rs)) begin
             unknowns++;
-            fail($sformatf("unknown output, fc %b, init %b", fc, init));
+            fail($sformatf("unknown output, fc %b, init %b, rw %b, rs %b", fc, init, rw, rs));
         end else begin
             if (fc !== ref_fc) fail($sformatf("fc %b, reference %b", fc, ref_fc));
             if (init !== ref_init) fail($sformatf("init %b, reference %b", init, ref_init));
+            if (rw !== ref_rw) fail($sformatf("rw %b, reference %b", rw, ref_rw));
+            if (rs !== ref_rs) fail($sformatf("rs %b, reference %b", rs, ref_rs));
         end
     endtask
 
-    always @(clk or pd or rst_n)
+    // refresh windows: where each starts after the release, its length, rs inside it, the
+    // period, and no window while init is high or reset is asserted
+    int rw_rise_osc = 0;
+    int rs_rise_osc = 0;
+    int rs_fall_osc = 0;
+    int last_rw_rise = -1;
+    int refresh_windows = 0;
+    int cut_refresh = 0;
+    int first_windows = 0;
+
+    always @(posedge rw) begin
+        if (ref_init !== 1'b0 || rst_n !== 1'b1) fail("rw rose while init was high or reset asserted");
+        if (released_osc == P - W + 2) first_windows++;
+        else if (last_rw_rise >= 0 && osc_edges - last_rw_rise != P)
+            fail($sformatf("rw rose %0d osc edges after the last window, expected %0d", osc_edges - last_rw_rise, P));
+        rw_rise_osc = osc_edges;
+        last_rw_rise = osc_edges;
+    end
+    always @(posedge rs) begin
+        if (rw !== 1'b1 || osc_edges - rw_rise_osc != A)
+            fail($sformatf("rs rose %0d osc edges into the window, expected %0d", osc_edges - rw_rise_osc, A));
+        rs_rise_osc = osc_edges;
+    end
+    always @(negedge rs) rs_fall_osc = osc_edges;
+    always @(negedge rw)
+        if (pd === 1'b1 && rst_n === 1'b1) begin
+            refresh_windows++;
+            if (osc_edges - rw_rise_osc != W)
+                fail($sformatf("rw lasted %0d osc edges, expected %0d", osc_edges - rw_rise_osc, W));
+            if (osc_edges - rs_fall_osc != C || rs_fall_osc <= rs_rise_osc)
+                fail($sformatf("rs fell %0d osc edges before rw, expected %0d", osc_edges - rs_fall_osc, C));
+        end else begin
+            cut_refresh++;
+            last_rw_rise = -1;
+        end
+    always @(pd or rst_n or ref_init) if (refresh_cleared()) last_rw_rise = -1;
+
+    always @(clk or osc or pd or rst_n)
         if (armed) begin
             #0.1;
             compare();
@@ -180,6 +264,11 @@ module wake_seq_tb;
         rst_n = 1'b0;
         after_edges(edges_low);
         rst_n = 1'b1;
+    endtask
+
+    task automatic after_osc(int count);
+        repeat (count) @(posedge osc);
+        #(pick(2, 98) * 0.1);
     endtask
 
     int high_edges;
@@ -250,6 +339,23 @@ module wake_seq_tb;
         reset_pulse(2);
         after_edges(M + 20);
 
+        // refresh: the count started as init fell, with PD high throughout; two windows, then
+        // PD falls in the middle of the third
+        after_osc(3 * P - W / 2 + 2 - released_osc);
+        if (rw !== 1'b1) fail("no refresh window where PD is to fall inside one");
+        pd = 1'b0;
+        after_edges(3);
+
+        // PD high again: reset asserted inside the first window, so that rw and rs fall at
+        // once, then PD high through the next init window and a window after it
+        pd = 1'b1;
+        after_osc(P - W + 3 + A);
+        if (rs !== 1'b1) fail("no rs where reset is to be asserted inside it");
+        rst_n = 1'b0;
+        after_osc(P + W);
+        rst_n = 1'b1;
+        after_osc(P + M / 2 + 2 * W);
+
         close_window();
         close_init();
         armed = 1'b0;
@@ -257,6 +363,10 @@ module wake_seq_tb;
         $display("seq: PD low for %0d to %0d edges %0d times, for %0d edges %0d times, for more %0d times",
                  0, N - 1, cut_windows, N, full_windows, long_windows);
         $display("seq: %0d fc windows compared, %0d cycles, %0d unknown samples", windows, edges, unknowns);
+        $display("seq: %0d refresh windows in full, %0d first after a release, %0d cut by PD or reset, %0d osc edges",
+                 refresh_windows, first_windows, cut_refresh, osc_edges);
+        if (refresh_windows < 3 || first_windows < 3 || cut_refresh < 2)
+            fail("the refresh sequence did not run as planned");
         $display("seq: done");
         $display("failures = %0d", failures);
         $finish(0);
