@@ -42,14 +42,15 @@ while k < nedge
   let falls[k] = f
   let k = k + 1
 end
-if rises[nedge - 1] < 0
-  echo "ERROR: osc bench: fewer than 12 rising edges of osc after en rose"
+if (vecmin(rises) < 0) or (vecmin(falls) < 0)
+  echo "ERROR: osc bench: fewer than 12 rising and falling edges of osc after en rose"
   quit 1
 end
 
 * idle current with en low, and the current averaged over cycles 7 to 11
-let ioff = -1
-let ion = -1
+* a positive sentinel, since a drawn current is negative and a failed measure keeps it
+let ioff = 1
+let ion = 1
 let t0 = ten - 4u
 meas tran ioff avg vdd#branch from=$&t0 to=$&ten
 let ra = rises[6]
