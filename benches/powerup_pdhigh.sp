@@ -50,13 +50,10 @@ Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
 Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 Xdrst rsts 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
-Xseq clk rstn pd fc init vdd 0 wake_seq_a
+Xseq clk rstn pd osc fc init rw rs vdd 0 wake_seq_a
 Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
 * the oscillator output's pin and wiring load
 Cosc osc 0 10f
-* the sequencer's refresh outputs, idle
-Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
-Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 .options klu
 

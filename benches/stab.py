@@ -466,6 +466,101 @@ def startup_measure(t, supply, iref, ramp, least=5e-6):
     return max(settle, 0.0), final, supply[half[0]]
 
 
+# the refresh oscillator's start-up
+
+OSC_END = 15e-6
+OSC_PD = 0.2e-6
+OSC_SWING = 0.1
+OSC_STEADY = 0.005
+OSC_FINAL_PERIODS = 3
+
+
+def osc_deck(header, netlist):
+    return f"""Listral stab: the refresh oscillator from PD rising, init low
+{includes(header, netlist)}
+Vdd vdd 0 {{vdd}}
+Vio vio 0 {{vdd}}
+Vpd pds 0 pwl(0 0 {OSC_PD:g} 0 {OSC_PD + 100e-12:g} {{vdd}})
+Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
+Cpd pd 0 1p
+Xdfc 0 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
+Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
+Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
+XDg vgt 0 decap
+Xref vdd 0 pd init rw iref bias_ref
+Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
+Cosc osc 0 10f
+
+.control
+save pd osc
+tran 2n {OSC_END:g} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat pd osc
+quit 0
+.endc
+.end
+"""
+
+
+def crossings(t, v, level):
+    """Times at which v crosses level upwards and downwards, linearly interpolated."""
+    above = v > level
+    flips = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[flips] + (level - v[flips]) * (t[flips + 1] - t[flips]) / (v[flips + 1] - v[flips])
+    return times[above[flips + 1]], times[~above[flips + 1]]
+
+
+def osc_measure(t, pd, osc, vdd):
+    """From PD's rise: the first full-swing edge of osc (from under 10 % of the supply to over
+    90 %, or back), the start of the first period after which every period stays within 2 %
+    of the final one, and that final period, the mean of the last three, which must agree
+    within 0.5 %. Edges are timed at half the supply, and periods run between rising ones."""
+    t, pd, osc = (np.asarray(x, dtype=float) for x in (t, pd, osc))
+    if t.ndim != 1 or t.size < 20 or not t.shape == pd.shape == osc.shape:
+        raise StabError("garbled oscillator waveform")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(pd)) and np.all(np.isfinite(osc))) \
+            or np.any(np.diff(t) <= 0):
+        raise StabError("garbled oscillator waveform")
+    pd_rises, _ = crossings(t, pd, vdd / 2)
+    if pd_rises.size != 1:
+        raise StabError(f"expected one PD rise, found {pd_rises.size}")
+    t_pd = pd_rises[0]
+
+    low, high = OSC_SWING * vdd, (1 - OSC_SWING) * vdd
+    level = np.where(osc < low, -1, np.where(osc > high, 1, 0))
+    known = np.nonzero(level)[0]
+    if known.size == 0:
+        raise StabError("osc never reaches either rail")
+    steps = known[1:][level[known[1:]] != level[known[:-1]]]
+    if steps.size == 0:
+        raise StabError("osc makes no full-swing edge after PD rises")
+    # each full-swing edge is timed where it last crossed half the supply
+    mid = np.sort(np.concatenate(crossings(t, osc, vdd / 2)))
+    edges = np.array([mid[mid <= t[k]][-1] for k in steps])
+    if np.any(edges < t_pd):
+        raise StabError("osc swings before PD rises: the oscillator runs with PD low")
+    rising = edges[level[steps] == 1]
+    periods = np.diff(rising)
+    if periods.size < OSC_FINAL_PERIODS + 2:
+        raise StabError(f"only {periods.size} oscillator periods in the run")
+    final = float(np.mean(periods[-OSC_FINAL_PERIODS:]))
+    if np.max(np.abs(periods[-OSC_FINAL_PERIODS:] / final - 1)) > OSC_STEADY:
+        raise StabError("the oscillator's period still moves at the end of the run")
+    outside = np.nonzero(np.abs(periods / final - 1) > SETTLE_TOL)[0]
+    start = rising[outside[-1] + 1] if outside.size else rising[0]
+    return edges[0] - t_pd, start - t_pd, final
+
+
+def osc_figures(folder, header, netlist, vdd):
+    work = folder / "osc"
+    work.mkdir(parents=True, exist_ok=True)
+    ngspice(work, "osc", osc_deck(header, netlist))
+    t, pd, osc = read_columns(work / "osc.dat", ["time", "pd", "osc"])
+    return osc_measure(t, pd, osc, vdd)
+
+
 # the bench
 
 def run(folder, header, netlist, vdd):
@@ -497,6 +592,11 @@ def run(folder, header, netlist, vdd):
         values[f"ref_start_{label}_us"] = settle * 1e6
         values[f"iref_{label}_ua"] = final * 1e6
         values[f"ref_half_{label}_v"] = supply
+
+    edge, start, period = osc_figures(folder, header, netlist, vdd)
+    values["osc_edge_us"] = edge * 1e6
+    values["osc_start_us"] = start * 1e6
+    values["osc_period_us"] = period * 1e6
 
     return values, report
 

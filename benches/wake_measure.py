@@ -111,7 +111,7 @@ def reference_from_run(path):
     return reference_from_tail(t, v)
 
 
-def measure(t, v, pd, mode="auto", a_given=None):
+def measure(t, v, pd, mode="auto", a_given=None, deviation_after=None):
     starts_high, rises, falls = edges(t, pd)
     t_end = t[-1]
     if mode == "auto":
@@ -163,17 +163,71 @@ def measure(t, v, pd, mode="auto", a_given=None):
         settle = 0.0
     else:
         settle = starts[outside[-1]] + T_CYCLE - t_fall
-    return {"settle_ns": settle * 1e9, "ref_amp_mv": a_ref * 1e3, "pd_amp_pct": pd_amp_pct}
+    result = {"settle_ns": settle * 1e9, "ref_amp_mv": a_ref * 1e3, "pd_amp_pct": pd_amp_pct}
+    if deviation_after is not None:
+        late = starts >= t_fall + deviation_after - 1e-3 * T_CYCLE
+        if np.count_nonzero(late) < 2 * REF_WINDOW / T_CYCLE:
+            raise MeasureError(f"less than 200 ns of the run lies {deviation_after * 1e9:.0f} ns "
+                               f"or more after PD falls: no deviation to read")
+        deviation = np.abs(amps[late] / a_ref - 1)
+        worst = int(np.argmax(deviation))
+        result["deviation_pct"] = 100 * float(deviation[worst])
+        result["deviation_span_ns"] = ((starts[late][0] - t_fall) * 1e9, (t_end - t_fall) * 1e9)
+        result["deviation_at_ns"] = (starts[late][worst] + 0.5 * T_CYCLE - t_fall) * 1e9
+    return result
+
+
+def measure_windows(t, v, pd, names):
+    """An ordinary wake-up followed by one more power-down for each name, each starting at
+    the end of the previous wake-up. The first is judged as in gap mode; each later one
+    against the first one's reference, with its own power-down check and a steady end. The
+    settle time is the worst of all."""
+    starts_high, rises, falls = edges(t, pd)
+    if starts_high:
+        raise MeasureError("PD is high at the start: no on state to take the reference from")
+    count = 1 + len(names)
+    if len(rises) != count or len(falls) != count:
+        raise MeasureError(f"expected {count} PD pulses, found {len(rises)} rises and "
+                           f"{len(falls)} falls")
+    if not all(r < f for r, f in zip(rises, falls)) or \
+            not all(f < r for f, r in zip(falls[:-1], rises[1:])):
+        raise MeasureError("the PD edges do not alternate")
+
+    # each record runs to the next PD rise
+    bounds = list(rises[1:]) + [t[-1] + 1.0]
+    first = t < bounds[0]
+    result = measure(t[first], v[first], pd[first], mode="gap")
+    a_ref = result["ref_amp_mv"] * 1e-3
+    cases = {"ordinary": result}
+    for name, rise, end in zip(names, rises[1:], bounds[1:]):
+        part = (t > rise) & (t < end)
+        try:
+            cases[name] = measure(t[part], v[part], pd[part], mode="pdstart", a_given=a_ref)
+        except MeasureError as err:
+            raise MeasureError(f"{name}: {err}") from err
+        tail = mean_amp(t[part], v[part], t[part][-1] - REF_WINDOW, t[part][-1])
+        cases[name]["tail_pct"] = 100 * (tail / a_ref - 1)
+    return cases
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="settle time of the tone after PD falls")
     ap.add_argument("data", nargs="?", help="waveform file (default $SIGNOFF_DIR/wake.dat)")
     ap.add_argument("--prefix", default="", help="prefix for the printed figure names")
-    ap.add_argument("--mode", default="auto", choices=("auto", "gap", "pdstart", "short"),
+    ap.add_argument("--mode", default="auto",
+                    choices=("auto", "gap", "pdstart", "short", "windows"),
                     help="gap: reference before PD rises; pdstart: reference from the end of "
                          "the run, PD high from the start; short: a PD pulse too short to "
-                         "turn the amplifier off; auto: gap, or pdstart when PD starts high")
+                         "turn the amplifier off; windows: a gap wake-up followed by one "
+                         "power-down for each of --cases, judged against the first "
+                         "reference; auto: gap, or pdstart when PD starts high")
+    ap.add_argument("--deviation-after", type=float, metavar="NS",
+                    help="pdstart with --ref only: also print tone_long_pd_pct, the tone's "
+                         "largest deviation from the reference from NS after PD falls to "
+                         "the end of the run")
+    ap.add_argument("--cases", default="",
+                    help="windows only: comma-separated names of the power-downs after the "
+                         "first, in order")
     ap.add_argument("--ref", help="pdstart only: take the reference from the end of this "
                                   "earlier on-state run instead of the end of the wake-up")
     args = ap.parse_args(argv)
@@ -181,17 +235,45 @@ def main(argv=None):
     try:
         if args.ref and args.mode != "pdstart":
             raise MeasureError("--ref needs --mode pdstart")
+        if args.deviation_after is not None and not args.ref:
+            raise MeasureError("--deviation-after needs --ref")
+        names = [name for name in args.cases.split(",") if name]
+        if (args.mode == "windows") != bool(names):
+            raise MeasureError("--cases goes with --mode windows, and windows needs --cases")
+        if args.mode == "windows":
+            if len(set(names)) != len(names) or "ordinary" in names:
+                raise MeasureError(f"case names must differ from each other and from "
+                                   f"'ordinary': {args.cases}")
+            cases = measure_windows(*load(path), names)
+            worst = max(case["settle_ns"] for case in cases.values())
+            for name, case in cases.items():
+                print(f"{args.prefix}settle_{name}_ns = {case['settle_ns']:.2f}")
+            print(f"{args.prefix}settle_ns = {worst:.2f}")
+            for name, case in cases.items():
+                note = f"# {name}: power-down amplitude {case['pd_amp_pct']:.2f} %"
+                if name == "ordinary":
+                    note += f", reference amplitude {case['ref_amp_mv']:.3f} mV"
+                else:
+                    note += f", end of its record {case['tail_pct']:+.2f} % off the reference"
+                print(note)
+            return 0
         a_given = None
         if args.ref:
             ref_path = args.ref
             if not os.path.isabs(ref_path):
                 ref_path = os.path.join(os.path.dirname(path), ref_path)
             a_given = reference_from_run(ref_path)
-        result = measure(*load(path), mode=args.mode, a_given=a_given)
+        after = None if args.deviation_after is None else args.deviation_after * 1e-9
+        result = measure(*load(path), mode=args.mode, a_given=a_given, deviation_after=after)
     except MeasureError as err:
         print(f"wake_measure: {err}", file=sys.stderr)
         return 1
     print(f"{args.prefix}settle_ns = {result['settle_ns']:.2f}")
+    if "deviation_pct" in result:
+        first, last = result["deviation_span_ns"]
+        print(f"{args.prefix}tone_long_pd_pct = {result['deviation_pct']:.3f}")
+        print(f"# tone against the reference from {first:.0f} to {last:.0f} ns after PD falls, "
+              f"largest at {result['deviation_at_ns']:.0f} ns")
     note = f"# reference amplitude {result['ref_amp_mv']:.3f} mV"
     if not np.isnan(result["pd_amp_pct"]):
         note += f", power-down amplitude {result['pd_amp_pct']:.2f} %"

@@ -4,10 +4,12 @@ Listral wake_pdstart: wake-up from an operating point solved with PD high, again
 .include benches/lib/wake_seq.spice
 .include benches/lib/drivers.spice
 
-* The wake copy is solved with PD high, so VGT and the coupling caps sit where the hold
-* bias puts them, as after a gap long enough for stored charge to be gone. Its VGT relaxes
-* back over tens of us, far longer than the run, so the tone is judged against a second
-* copy held on from its own on operating point, not against the end of the wake-up.
+* The wake copy is solved with PD high, so vcas is empty, CH's sample has leaked and the
+* reference is off, as late in a long power-down. VGT, and with it the gate line and Cac_in's
+* chip side, is held at the operating point 0.3 % under the on-state copy's VGT, the most
+* that the droop between two refresh windows may leave, by a bench switch that opens at
+* t = 0. After the wake-up VGT returns through the strong path with a time constant of about
+* a microsecond, so the tone is judged against the on-state copy in the same run.
 * ngspice cannot run the sequencer's co-simulation in a second transient, so the on-state
 * reference is a copy in the same run rather than an earlier analysis.
 .param t_fall = 1u
@@ -35,6 +37,13 @@ XCout rfout out cac
 Rl out 0 50
 XDg vgt 0 decap
 XDd vdt 0 decap
+
+* VGT 0.3 % under the on-state copy's, released at t = 0
+Eset vset 0 vgton 0 0.997
+Vrel rel 0 pwl(0 1 1n 0)
+Srel vgt vset rel 0 swrel
+.model swrel sw(vt=0.5 vh=0 ron=1 roff=1e15)
+
 XLchon vdd rfouton choke
 XCouton rfouton outon cac
 Rlon outon 0 50
@@ -59,14 +68,11 @@ Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 Cpd pd 0 1p
 Xdclk clks 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 Xdrst rsts 0 0 vio vio rstn sky130_fd_sc_hd__buf_2
-Xseq clk rstn pd fc initq vdd 0 wake_seq_a
+Xseq clk rstn pd osc fc initq rw rs vdd 0 wake_seq_a
 Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
 Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
 * the oscillator output's pin and wiring load
 Cosc osc 0 10f
-* the sequencer's refresh outputs, idle
-Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
-Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 * on-state copy: PD, fc and init low throughout
 Xidleon pdon fcon initon rwon rson vdd vio 0 logic_idle
@@ -77,7 +83,7 @@ Coscon oscon 0 10f
 .control
 set num_threads=1
 shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
-save out outon pd
+save out outon pd vgt vgton
 tran 20p $&t_end 0 1n
 let npts = length(v(out))
 let tlast = time[npts - 1]
@@ -85,6 +91,16 @@ if tlast < t_end - 1n
   echo "ERROR: wake_pdstart bench: the transient stopped early"
   quit 1
 end
+
+* VGT's start against the on-state copy's, from the operating point
+let vgt_start_pct = (v(vgt)[0] / v(vgton)[0] - 1) * 100
+if abs(vgt_start_pct + 0.3) > 0.01
+  echo "ERROR: wake_pdstart bench: VGT starts $&vgt_start_pct % off the on-state copy, not -0.3 %"
+  quit 1
+end
+let vgt_end_pct = (v(vgt)[npts - 1] / v(vgton)[npts - 1] - 1) * 100
+echo "vgt_start_pct = $&vgt_start_pct"
+echo "vgt_end_pct = $&vgt_end_pct"
 wrdata wake.dat v(out) v(pd)
 let pdon = 0 * v(pd)
 wrdata wake_on.dat v(outon) pdon

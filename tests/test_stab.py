@@ -217,3 +217,85 @@ def test_a_reference_that_does_not_start_is_an_error():
     supply = np.minimum(t / 1e-6, 1) * 1.8
     with pytest.raises(stab.StabError, match="did not start"):
         stab.startup_measure(t, supply, np.full_like(t, 1e-9), 1e-6)
+
+
+# the refresh oscillator's start-up
+
+def osc_waves(periods, first=0.7e-6, t_pd=0.2e-6, end=20e-6, edge=10e-9, vdd=1.8):
+    """osc low until `first`, then rising edges of `edge` at the starts of the given periods
+    (the last repeated to the end of the run), each high for half its period; PD rises at
+    t_pd."""
+    t = np.arange(0.0, end, 1e-9)
+    osc = np.zeros_like(t)
+    start, k = first, 0
+    while start < end:
+        period = periods[min(k, len(periods) - 1)]
+        for t0, t1, v0, v1 in ((start, start + edge, 0, vdd),
+                               (start + period / 2, start + period / 2 + edge, vdd, 0)):
+            ramp = (t >= t0) & (t < t1)
+            osc[ramp] = v0 + (v1 - v0) * (t[ramp] - t0) / edge
+        osc[(t >= start + edge) & (t < start + period / 2)] = vdd
+        start += period
+        k += 1
+    pd = np.where(t > t_pd, vdd, 0.0)
+    return t, pd, osc
+
+
+def rising_starts(periods, first=0.7e-6):
+    return first + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_osc_start_of_a_known_oscillator():
+    periods = [1.5e-6, 1.3e-6, 1.22e-6, 1.2e-6]
+    edge, start, final = stab.osc_measure(*osc_waves(periods), 1.8)
+    # edges are timed at half the supply, 5 ns into their ramps
+    assert abs(edge - (0.7e-6 + 5e-9 - 0.2e-6)) < 2e-9
+    # 1.22 us is within 2 % of 1.2 us, so the third period is the first that counts
+    expected = rising_starts(periods)[2] + 5e-9 - 0.2e-6
+    assert abs(start - expected) < 2e-9
+    assert abs(final / 1.2e-6 - 1) < 1e-3
+
+
+@pytest.mark.parametrize("periods, good", [
+    ([1.25e-6, 1.2e-6, 1.2e-6, 1.2e-6, 1.2e-6, 1.2e-6], 1),
+    ([1.2e-6, 1.2e-6, 1.2e-6, 1.25e-6, 1.2e-6, 1.2e-6], 4),
+    ([1.15e-6, 1.2e-6, 1.2e-6, 1.25e-6, 1.2e-6, 1.2e-6], 4),
+])
+def test_osc_start_follows_the_last_period_outside(periods, good):
+    _, start, _ = stab.osc_measure(*osc_waves(periods), 1.8)
+    assert abs(start - (rising_starts(periods)[good] + 5e-9 - 0.2e-6)) < 2e-9
+
+
+def test_osc_that_runs_before_pd_is_an_error():
+    with pytest.raises(stab.StabError, match="runs with PD low"):
+        stab.osc_measure(*osc_waves([1.2e-6], first=0.1e-6, t_pd=2e-6), 1.8)
+
+
+def test_osc_that_never_swings_is_an_error():
+    t, pd, osc = osc_waves([1.2e-6])
+    with pytest.raises(stab.StabError, match="no full-swing edge"):
+        stab.osc_measure(t, pd, 0.05 * (osc > 0.9), 1.8)
+    with pytest.raises(stab.StabError, match="either rail"):
+        stab.osc_measure(t, pd, 0.5 * osc + 0.45, 1.8)
+
+
+def test_osc_too_slow_or_unsettled_is_an_error():
+    with pytest.raises(stab.StabError, match="oscillator periods in the run"):
+        stab.osc_measure(*osc_waves([5e-6]), 1.8)
+    drifting = list(np.linspace(1.0e-6, 1.4e-6, 15))
+    with pytest.raises(stab.StabError, match="still moves"):
+        stab.osc_measure(*osc_waves(drifting), 1.8)
+
+
+def test_garbled_osc_waveform_is_an_error():
+    t, pd, osc = osc_waves([1.2e-6])
+    bad = osc.copy()
+    bad[500] = np.nan
+    with pytest.raises(stab.StabError, match="garbled"):
+        stab.osc_measure(t, pd, bad, 1.8)
+    with pytest.raises(stab.StabError, match="garbled"):
+        stab.osc_measure(t[::-1], pd, osc, 1.8)
+    with pytest.raises(stab.StabError, match="garbled"):
+        stab.osc_measure(t, pd[:-1], osc, 1.8)
+    with pytest.raises(stab.StabError, match="one PD rise"):
+        stab.osc_measure(t, np.zeros_like(t), osc, 1.8)

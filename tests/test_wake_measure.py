@@ -182,3 +182,136 @@ def test_reference_file_needs_pdstart(tmp_path):
     assert out.returncode != 0
     assert "--ref needs --mode pdstart" in out.stderr
 
+
+
+# the wake bench with its window cases
+
+WINDOW_CASES = ("--mode", "windows", "--cases", "start,middle,end")
+
+
+def figures(out):
+    values = {}
+    for line in out.stdout.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def expected_ns(tau, final=1.0, off=0.02):
+    return tau * math.log((final - off) / (final - 0.95)) * 1e9
+
+
+def test_windows_known_answer(tmp_path):
+    taus = (20e-9, 30e-9, 15e-9, 25e-9)
+    out = run(tmp_path, lambda: cases.windows(taus), *WINDOW_CASES)
+    assert out.returncode == 0, out.stderr
+    values = figures(out)
+    for name, tau in zip(("ordinary", "start", "middle", "end"), taus):
+        assert abs(values[f"settle_{name}_ns"] - expected_ns(tau)) <= 2.5, (name, values)
+    assert abs(values["settle_ns"] - expected_ns(30e-9)) <= 2.5
+
+
+@pytest.mark.parametrize("taus", [
+    (15e-9, 40e-9, 15e-9, 20e-9),
+    (15e-9, 20e-9, 15e-9, 40e-9),
+    (40e-9, 15e-9, 20e-9, 15e-9),
+])
+def test_windows_take_the_worst_in_any_place(tmp_path, taus):
+    out = run(tmp_path, lambda: cases.windows(taus), *WINDOW_CASES)
+    assert out.returncode == 0, out.stderr
+    assert abs(figures(out)["settle_ns"] - expected_ns(40e-9)) <= 2.5
+
+
+def test_window_case_is_judged_against_the_ordinary_reference(tmp_path):
+    # the middle case comes back to 0.97 of the ordinary amplitude, as a VGT 1 % low would
+    writer = lambda: cases.windows((20e-9, 20e-9, 20e-9, 20e-9), finals=(1, 1, 0.97, 1))
+    out = run(tmp_path, writer, *WINDOW_CASES)
+    assert out.returncode == 0, out.stderr
+    values = figures(out)
+    assert abs(values["settle_middle_ns"] - expected_ns(20e-9, final=0.97)) <= 2.5
+    assert abs(values["settle_start_ns"] - expected_ns(20e-9)) <= 2.5
+    assert "middle: power-down amplitude 2.00 %, end of its record -3.00 %" in out.stdout
+
+
+def test_window_case_that_never_turns_off_is_an_error(tmp_path):
+    writer = lambda: cases.windows(offs=(0.02, 0.02, 0.5, 0.02))
+    out = run(tmp_path, writer, *WINDOW_CASES)
+    assert out.returncode != 0
+    assert "middle: PD does not turn the amplifier off" in out.stderr
+    assert "settle_ns" not in out.stdout
+
+
+def test_window_case_that_never_settles_is_an_error(tmp_path):
+    out = run(tmp_path, lambda: cases.windows((20e-9, 20e-9, 20e-9, 300e-9)), *WINDOW_CASES)
+    assert out.returncode != 0
+    assert "end: no settled reference" in out.stderr
+    assert "settle_ns" not in out.stdout
+
+
+def test_windows_with_a_missing_power_down_is_an_error(tmp_path):
+    out = run(tmp_path, lambda: cases.windows((20e-9, 20e-9, 20e-9)), *WINDOW_CASES)
+    assert out.returncode != 0
+    assert "expected 4 PD pulses, found 3 rises and 3 falls" in out.stderr
+    assert "settle_ns" not in out.stdout
+
+
+def test_windows_garbled_or_missing_waveform_is_an_error(tmp_path):
+    path = tmp_path / "wake.dat"
+    cases.write_garbled(path)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(path), *WINDOW_CASES],
+                         capture_output=True, text=True, timeout=60)
+    assert out.returncode != 0
+    assert "unparsed line" in out.stderr
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.dat"), *WINDOW_CASES],
+                         capture_output=True, text=True, timeout=60)
+    assert out.returncode != 0
+    assert "no waveform file" in out.stderr
+
+
+@pytest.mark.parametrize("options", [
+    ("--mode", "windows"),
+    ("--mode", "gap", "--cases", "start"),
+    ("--mode", "windows", "--cases", "start,start"),
+    ("--mode", "windows", "--cases", "start,middle,end", "--deviation-after", "150"),
+])
+def test_windows_options_that_do_not_fit_are_an_error(tmp_path, options):
+    out = run(tmp_path, cases.windows, *options)
+    assert out.returncode != 0
+    assert "settle_ns" not in out.stdout
+
+
+# the tone after a long power-down
+
+def run_long_pd(tmp_path, writer, *options):
+    ref = tmp_path / "wake_on.dat"
+    cases.write(ref, *cases.on_state())
+    return run(tmp_path, writer, "--mode", "pdstart", "--ref", str(ref), *options)
+
+
+def test_long_pd_deviation_known_answer(tmp_path):
+    # recovers with tau = 20 ns to 0.97: 3.05 % off 150 ns after the fall, 3.00 % later
+    out = run_long_pd(tmp_path, cases.long_gap, "--deviation-after", "150")
+    assert out.returncode == 0, out.stderr
+    assert 3.0 <= figures(out)["tone_long_pd_pct"] <= 3.1
+    assert "from 150 to 800 ns after PD falls" in out.stdout
+
+
+@pytest.mark.parametrize("early, late", [(0.98, 1.01), (1.01, 0.98), (1.02, 0.99), (0.99, 1.02)])
+def test_long_pd_deviation_takes_the_largest_of_either_sign(tmp_path, early, late):
+    out = run_long_pd(tmp_path, lambda: cases.long_pd_shaped(early, late), "--deviation-after", "150")
+    assert out.returncode == 0, out.stderr
+    assert abs(figures(out)["tone_long_pd_pct"] - 2.0) < 0.02
+
+
+def test_long_pd_deviation_needs_the_reference_run(tmp_path):
+    out = run(tmp_path, cases.long_gap, "--mode", "pdstart", "--deviation-after", "150")
+    assert out.returncode != 0
+    assert "--deviation-after needs --ref" in out.stderr
+
+
+def test_long_pd_deviation_past_the_end_is_an_error(tmp_path):
+    out = run_long_pd(tmp_path, cases.long_gap, "--deviation-after", "700")
+    assert out.returncode != 0
+    assert "no deviation to read" in out.stderr
+    assert "tone_long_pd_pct" not in out.stdout

@@ -136,3 +136,44 @@ def write_garbled(path):
 
 def write(path, t, v, pd):
     np.savetxt(path, np.column_stack((t, v, pd)), fmt="%.6e")
+
+
+WINDOW_PD = 400e-9   # each power-down after the first
+WINDOW_ON = 600e-9   # from a PD fall to the next PD rise
+
+
+def windows(taus=(20e-9, 30e-9, 15e-9, 25e-9), finals=None, offs=None):
+    """The wake bench with its window cases: an ordinary power-down from 200 to 600 ns, then
+    one more power-down of 400 ns for each further tau, each rising 600 ns after the previous
+    fall. The tone is 2 % of its amplitude in each power-down (or offs) and recovers after
+    each fall with its own tau to its own final (1 unless finals), against the ordinary
+    on amplitude A: outside 5 % until tau*ln(0.98/0.05) for a final of 1."""
+    count = len(taus)
+    finals = finals or (1.0,) * count
+    offs = offs or (0.02,) * count
+    rises, falls = [T_RISE], [T_FALL]
+    for _ in range(count - 1):
+        rises.append(falls[-1] + WINDOW_ON)
+        falls.append(rises[-1] + WINDOW_PD)
+    t = _time(falls[-1] + WINDOW_ON)
+    env = np.ones_like(t)
+    pd = np.zeros_like(t)
+    for k in range(count):
+        inside = (t >= rises[k]) & (t < falls[k])
+        env[inside] = offs[k]
+        pd[inside] = 1.8
+        end = rises[k + 1] if k + 1 < count else t[-1] + 1
+        after = (t >= falls[k]) & (t < end)
+        env[after] = finals[k] - (finals[k] - offs[k]) * np.exp(-(t[after] - falls[k]) / taus[k])
+    return t, A * env * np.sin(2 * np.pi * F * t), pd
+
+
+def long_pd_shaped(early, late):
+    """PD high from t = 0, falling at 400 ns; the tone comes back at once to `early` of the on
+    amplitude, and from 300 ns after the fall it is `late`."""
+    t = _time(1400e-9)
+    fall = 400e-9
+    env = np.full_like(t, 0.02)
+    env[t >= fall] = early
+    env[t >= fall + 300e-9] = late
+    return t, A * env * np.sin(2 * np.pi * F * t), np.where(t < fall, 1.8, 0.0)
