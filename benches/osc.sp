@@ -9,8 +9,8 @@ Vio vio 0 pwl(0 0 1u {vdd})
 Ven ens 0 pwl(0 0 {ten} 0 {ten + 0.1n} {vdd})
 Xden ens 0 0 vio vio en sky130_fd_sc_hd__buf_2
 Xosc vdd 0 en osc bias_osc
-* the wire to the sequencer and its clock pin
-Cosc osc 0 10f
+* the wire across bias_mirror, as its wire load, and the sequencer's clock pin
+Cosc osc 0 23f
 
 .options method=gear
 

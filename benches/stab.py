@@ -468,10 +468,12 @@ def startup_measure(t, supply, iref, ramp, least=5e-6):
 
 # the refresh oscillator's start-up
 
-OSC_END = 15e-6
+OSC_END = 20e-6
 OSC_PD = 0.2e-6
 OSC_SWING = 0.1
-OSC_STEADY = 0.005
+# the period still creeps by about 0.5 % a period 20 us after PD rises, while the
+# oscillator's nA reference recovers from the kicks of its own switching
+OSC_STEADY = 0.015
 OSC_FINAL_PERIODS = 3
 
 
@@ -492,9 +494,13 @@ Xref vdd 0 pd init rw iref bias_ref
 Xmir vdd 0 pd fc init rw rs iref vgt vcas osc bias_mirror
 Cosc osc 0 10f
 
+* Gear, and steps under the trip pulse of 2 to 3 ns: with the trapezoidal rule the ramp
+* rings at each trip and the periods scatter by 10 %
+.options method=gear
+
 .control
 save pd osc
-tran 2n {OSC_END:g} 0 5n
+tran 0.5n {OSC_END:g} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat pd osc
