@@ -19,10 +19,16 @@ RP a b 2k
 CP a b 50f
 .ends choke
 
+* insulation resistance of a class II multilayer part: 10 Gohm at 25 C, falling tenfold
+* every 60 C (1 Gohm at 85 C, 121 Gohm at -40 C). ngspice scales a resistor by
+* 1.01^(tce*(T - tnom)) at the circuit temperature.
+.model insulation r tnom=25 tce={-1 / (60 * log10(1.01))}
+
 * coupling capacitor, broadband multilayer: 10 nF keeps its recharge after a PD edge
 * near 0.5 us
 .subckt cac a b
 C1 a m1 10n
+Rins a m1 insulation r=10g
 R1 m1 m2 0.1
 L1 m2 b 0.1n
 .ends cac
@@ -30,6 +36,7 @@ L1 m2 b 0.1n
 * termination-node decap (VGT, VDT), same part as the coupling capacitor
 .subckt decap a b
 C1 a m1 10n
+Rins a m1 insulation r=10g
 R1 m1 m2 0.1
 L1 m2 b 0.1n
 .ends decap
