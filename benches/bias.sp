@@ -1,7 +1,8 @@
 Listral bias bench: bias_ref and bias_mirror with four da_cell as the load, through one power-down
 * copy A starts on, goes down at 0.3 us for t_pd_min (5 us) and wakes through a fast-charge
 * window; copy B has PD high from its operating point, so its supply current is the settled
-* power-down current between refresh windows
+* power-down current between refresh windows, averaged over whole cycles of its oscillator,
+* for which the run goes on to 8 us
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
@@ -59,13 +60,13 @@ Xd4 glb dcell vcasb 0 da_cell
 
 .control
 set num_threads=1
-save v(pd) v(fc) v(vgt) v(vcas) i(Vdd) i(Viref) i(Vicell) i(Vddb)
-tran 1n 6.4u 0 2n
+save v(pd) v(fc) v(vgt) v(vcas) v(oscb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
+tran 1n 8u 0 2n
 
 * uniform 1 ns grid; figures from vector arithmetic, since a failed .meas keeps an old value
-linearize v(pd) v(fc) v(vgt) v(vcas) i(Vdd) i(Viref) i(Vicell) i(Vddb)
+linearize v(pd) v(fc) v(vgt) v(vcas) v(oscb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
 let n = length(time)
-if n < 6401
+if n < 8001
   echo "ERROR: bias bench: the transient stopped early"
   quit 1
 end
@@ -145,17 +146,35 @@ if tlast > tfcf
   let vcas_settle_ns = (tlast - tfcf) * 1e9
 end
 
-* copy B from its operating point: the supply current over 0.1 us to the end, whose first
-* and last 1.5 us agree
+* copy B from its operating point: the supply current over whole cycles of its oscillator
+* from the second rising edge, since the first cycle after the operating point still carries
+* the oscillator's start, to the last; the first and last of these cycles agree
 let ibb = -i(Vddb)
-let ipd_a = mean(ibb[100,1600])
-let ipd_b = mean(ibb[n - 1501, n - 1])
+let ohi = v(oscb) gt vhi / 2
+let tr = time[1, n - 1]
+let rise = ohi[1, n - 1] * (1 - ohi[0, n - 2])
+let nrise = mean(rise) * length(rise)
+if nrise < 4
+  echo "ERROR: bias bench: copy B's oscillator makes fewer than four rising edges"
+  quit 1
+end
+let t1 = vecmin(tr + big * (1 - rise))
+let t2 = vecmin(tr + big * (1 - rise * (tr gt t1 + 1n)))
+let t3 = vecmin(tr + big * (1 - rise * (tr gt t2 + 1n)))
+let tl = vecmax(tr * rise)
+let tm = vecmax(tr * rise * (tr lt tl - 1n))
+let k2 = floor(t2 / 1n + 0.5)
+let k3 = floor(t3 / 1n + 0.5)
+let km = floor(tm / 1n + 0.5)
+let kl = floor(tl / 1n + 0.5)
+let ipd_a = mean(ibb[k2, k3 - 1])
+let ipd_b = mean(ibb[km, kl - 1])
 let okb = (abs(ipd_b / ipd_a - 1) lt 0.02) * (ipd_a gt 0)
 if okb < 0.5
   echo "ERROR: bias bench: copy B is not settled in power-down"
   quit 1
 end
-let idd_pd_ua = mean(ibb[100, n - 1]) * 1e6
+let idd_pd_ua = mean(ibb[k2, kl - 1]) * 1e6
 
 let iref_ua = iref_on * 1e6
 let idd_on_ma = ib_on * 1e3

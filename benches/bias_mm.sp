@@ -1,19 +1,23 @@
-Listral bias_mm: the cells' current on and one fast-charge release, short enough for mismatch runs
+Listral bias_mm: the cells' current on, one fast-charge release and vg in each mode, short enough for mismatch runs
 .include cells/listral.spice
 
 * supply; on from the operating point, a 20 ns PD pulse from a bench driver at 10 ns, then
 * fc for 80 ns as the sequencer's output cell makes it
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
-Vpds pds 0 pulse(0 {vdd} 10n 50p 50p 20n 1)
+Vpds pds 0 dc 0 pulse(0 {vdd} 10n 50p 50p 20n 1)
 Xdpd pds 0 0 vio vio pd sky130_fd_sc_hd__buf_2
 * pin and wiring load of the macro's PD input
 Cpd pd 0 1p
 Vfcs fcs 0 pulse(0 {vdd} 30n 50p 50p 80n 1)
 Xdfc fcs 0 0 vdd vdd fc sky130_fd_sc_hd__buf_2
-Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
-Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
-Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
+* init, rw and rs low through the transient, set by the operating points that follow it
+Vinits inits 0 0
+Vrws rws 0 0
+Vrss rss 0 0
+Xdinit inits 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
+Xdrw rws 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
+Xdrs rss 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
 * bias blocks
 Xref vdd 0 pd init rw iref bias_ref
@@ -84,6 +88,48 @@ end
 echo "icells_ma = $&ion"
 echo "vcas_v = $&von"
 echo "vcas_settle_ns = $&settle"
+
+* vg in each mode, each from an operating point of this sample: PD low (the on state), PD
+* high with rw and rs high (a refresh window's strong-path phase, where VGT sits where the
+* replica sets it), and init high with PD low (the power-up window, the slew path at the
+* level). Each is judged against the sample's own on-state vg.
+let vfc = vecmax(v(fc))
+set vhi = "$&vfc"
+save v(pd) v(init) v(rw) v(rs) v(xmir.spcb) v(vgt)
+op
+let okop = (v(pd) lt 0.1) * (v(init) lt 0.1) * (v(xmir.spcb) lt 0.1) * (v(vgt) gt 0.5)
+if okop < 0.5
+  echo "ERROR: bias_mm bench: no on state at the operating point"
+  quit 1
+end
+* each mode is compared in the vectors of the on state's own plot
+set onplot = "$curplot"
+alter @vpds[dc] = $vhi
+alter @vrws[dc] = $vhi
+alter @vrss[dc] = $vhi
+op
+let okop = (v(pd) gt $vhi - 0.1) * (v(rw) gt $vhi - 0.1) * (v(rs) gt $vhi - 0.1) * (v(xmir.spcb) lt 0.1) * (v(vgt) gt 0.5)
+if okop < 0.5
+  echo "ERROR: bias_mm bench: the strong path is not closed in the window's operating point"
+  quit 1
+end
+let win_err_pct = abs(v(vgt) / {$onplot}.v(vgt) - 1) * 100
+set win_err = "$&win_err_pct"
+alter @vpds[dc] = 0
+alter @vrws[dc] = 0
+alter @vrss[dc] = 0
+alter @vinits[dc] = $vhi
+op
+let okop = (v(pd) lt 0.1) * (v(init) gt $vhi - 0.1) * (v(xmir.spcb) lt 0.1) * (v(vgt) gt 0.5)
+if okop < 0.5
+  echo "ERROR: bias_mm bench: the strong path is not closed in the power-up operating point"
+  quit 1
+end
+let pu_err_pct = abs(v(vgt) / {$onplot}.v(vgt) - 1) * 100
+let vg_on_v = {$onplot}.v(vgt)
+echo "vg_on_v = $&vg_on_v"
+echo "win_err_pct = $win_err"
+echo "pu_err_pct = $&pu_err_pct"
 quit 0
 .endc
 .end

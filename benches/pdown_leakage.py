@@ -7,10 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import refresh_measure as refresh
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 DONT_USE = ("*lpflow*", "*probe*")
 UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+COLUMNS = ("time", "v(osc)", "v(rw)", "v(rs)", "i(vdd)", "i(vch)")
 
 
 class LeakageError(Exception):
@@ -81,32 +84,23 @@ def sequencer_leakage(counts, leakage, volts):
     return sum(count * leakage[cell] for cell, count in counts.items()) / volts
 
 
-def deck_figure(log, name):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(values) != 1:
-        raise LeakageError(f"the deck printed {name} {len(values)} times, expected once")
-    try:
-        return float(values[0])
-    except ValueError as error:
-        raise LeakageError(f"unreadable {name}: {values[0]}") from error
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The pdown bench's post step: the sequencer's leakage "
-                                                 "from sky130_fd_sc_hd's Liberty, added to the transistors' "
-                                                 "power-down current.")
-    parser.add_argument("--log", default=None, help="the deck's output (default: $SIGNOFF_DIR/run.log)")
+    parser = argparse.ArgumentParser(description="The pdown bench's post step: the current between refresh "
+                                                 "windows, one window's charge over the refresh period, and "
+                                                 "the sequencer's leakage from sky130_fd_sc_hd's Liberty.")
+    parser.add_argument("--dir", default=None, help="the run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
+        names = ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise LeakageError(f"{', '.join(missing)} not set: run under signoff")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        log = Path(args.log or folder / "run.log")
-        if not log.is_file():
-            raise LeakageError(f"no deck output at {log}")
-        transistors = deck_figure(log.read_text(), "idd_transistors_ua")
+        folder = Path(args.dir or os.environ["SIGNOFF_DIR"])
+        wave = refresh.load(folder / "pdown.dat", COLUMNS)
+        result = refresh.power_down(wave, refresh.read_count(folder / "count.txt"),
+                                    float(os.environ["SIGNOFF_VDD"]))
+        edges, start = result["span"]["edges"], result["span"]["start"]
+        icells = refresh.mean(wave["time"], wave["i(vch)"], edges[0], edges[start])
         libraries = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY_DIR
         view = liberty_view([p.name for p in libraries.glob("*.lib")], os.environ["SIGNOFF_PROCESS"],
                             float(os.environ["SIGNOFF_TEMP"]))
@@ -114,13 +108,22 @@ def main(argv=None):
         work.mkdir(exist_ok=True)
         counts = synthesised_cells(ROOT / "rtl/wake_seq.sv", libraries / view, work)
         leakage, volts = cell_leakage((libraries / view).read_text(), counts)
-        sequencer = sequencer_leakage(counts, leakage, volts) * 1e6
-    except (LeakageError, OSError) as error:
+        sequencer = sequencer_leakage(counts, leakage, volts)
+    except (LeakageError, refresh.MeasureError, OSError, ValueError) as error:
         print(f"pdown: FAIL: {error}", file=sys.stderr)
         return 1
+    windows = result["charge"] / result["period"]
     print(f"pdown: sequencer of {sum(counts.values())} cells, leakage from {view} at its {volts:g} V")
-    print(f"seq_leak_ua = {sequencer:.6g}")
-    print(f"idd_ua = {transistors + sequencer:.6g}")
+    print("note: idd_ua = idle_ua + win_avg_ua + seq_leak_ua, where win_avg_ua is q_win_nc over period_ms")
+    print(f"idle_ua = {result['idle'] * 1e6:.6g}")
+    print(f"icells_ua = {icells * 1e6:.6g}")
+    print(f"ibias_ua = {(result['idle'] - icells) * 1e6:.6g}")
+    print(f"q_win_nc = {result['charge'] * 1e9:.6g}")
+    print(f"t_osc_us = {result['t_osc'] * 1e6:.6g}")
+    print(f"period_ms = {result['period'] * 1e3:.6g}")
+    print(f"win_avg_ua = {windows * 1e6:.6g}")
+    print(f"seq_leak_ua = {sequencer * 1e6:.6g}")
+    print(f"idd_ua = {(result['idle'] + windows + sequencer) * 1e6:.6g}")
     return 0
 
 
