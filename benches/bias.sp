@@ -1,8 +1,6 @@
 Listral bias bench: bias_ref and bias_mirror with four da_cell as the load, through one power-down
-* copy A starts on, goes down at 0.3 us for t_pd_min (5 us) and wakes through a fast-charge
-* window; copy B has PD high from its operating point, so its supply current is the settled
-* power-down current between refresh windows, averaged over whole cycles of its oscillator,
-* for which the run goes on to 8 us
+* The blocks start on, go down at 0.3 us for t_pd_min (5 us) and wake through a fast-charge
+* window. Their idle current between refresh windows comes from the refresh bench.
 
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}
@@ -24,7 +22,7 @@ Xdinit 0 0 0 vdd vdd init sky130_fd_sc_hd__buf_2
 Xdrw 0 0 0 vdd vdd rw sky130_fd_sc_hd__buf_2
 Xdrs 0 0 0 vdd vdd rs sky130_fd_sc_hd__buf_2
 
-* copy A
+* bias blocks and their load
 Xref vdd 0 pd init rw irefa bias_ref
 Viref irefa irefm 0
 Xmir vdd 0 pd fc init rw rs irefm vgt vcas osc bias_mirror
@@ -39,34 +37,17 @@ Xc2 gl dl vcas 0 da_cell
 Xc3 gl dl vcas 0 da_cell
 Xc4 gl dl vcas 0 da_cell
 
-* copy B: PD held high from the operating point on; its cells' drains on Vdc, outside Vicell and Vddb
-Vddb vddb 0 {vdd}
-Xdpdb vio 0 0 vio vio pdb sky130_fd_sc_hd__buf_2
-Xdfcb 0 0 0 vddb vddb fcb sky130_fd_sc_hd__buf_2
-Xdinitb 0 0 0 vddb vddb initb sky130_fd_sc_hd__buf_2
-Xdrwb 0 0 0 vddb vddb rwb sky130_fd_sc_hd__buf_2
-Xdrsb 0 0 0 vddb vddb rsb sky130_fd_sc_hd__buf_2
-Xrefb vddb 0 pdb initb rwb irefb bias_ref
-Xmirb vddb 0 pdb fcb initb rwb rsb irefb vgtb vcasb oscb bias_mirror
-Coscb oscb 0 10f
-Cgtb vgtb 0 3n
-Rgtb vgtb glb 50
-Xd1 glb dcell vcasb 0 da_cell
-Xd2 glb dcell vcasb 0 da_cell
-Xd3 glb dcell vcasb 0 da_cell
-Xd4 glb dcell vcasb 0 da_cell
-
 .options klu
 
 .control
 set num_threads=1
-save v(pd) v(fc) v(vgt) v(vcas) v(oscb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
-tran 1n 8u 0 2n
+save v(pd) v(fc) v(vgt) v(vcas) i(Vdd) i(Viref) i(Vicell)
+tran 1n 6.4u 0 2n
 
 * uniform 1 ns grid; figures from vector arithmetic, since a failed .meas keeps an old value
-linearize v(pd) v(fc) v(vgt) v(vcas) v(oscb) i(Vdd) i(Viref) i(Vicell) i(Vddb)
+linearize v(pd) v(fc) v(vgt) v(vcas) i(Vdd) i(Viref) i(Vicell)
 let n = length(time)
-if n < 8001
+if n < 6401
   echo "ERROR: bias bench: the transient stopped early"
   quit 1
 end
@@ -76,7 +57,7 @@ let vc = v(vcas)
 let ib = -i(Vdd)
 let icell = i(Vicell)
 
-* on, 0.1 to 0.3 us: copy A from its operating point, whose halves agree within 0.2 %
+* on, 0.1 to 0.3 us: the blocks from their operating point, whose halves agree within 0.2 %
 let iref_on = mean(i(Viref)[100,300])
 let ib_on = mean(ib[100,300])
 let vg_on = mean(v(vgt)[100,300])
@@ -88,7 +69,7 @@ let vcas_a = mean(vc[100,200])
 let vcas_b = mean(vc[200,300])
 let okon = (abs(icell_a / icell_b - 1) lt 0.002) * (abs(vcas_a / vcas_b - 1) lt 0.002) * (icell_on gt 1m)
 if okon < 0.5
-  echo "ERROR: bias bench: copy A is not settled on before PD rises"
+  echo "ERROR: bias bench: the blocks are not settled on before PD rises"
   quit 1
 end
 
@@ -146,43 +127,12 @@ if tlast > tfcf
   let vcas_settle_ns = (tlast - tfcf) * 1e9
 end
 
-* copy B from its operating point: the supply current over whole cycles of its oscillator
-* from the second rising edge, since the first cycle after the operating point still carries
-* the oscillator's start, to the last; the first and last of these cycles agree
-let ibb = -i(Vddb)
-let ohi = v(oscb) gt vhi / 2
-let tr = time[1, n - 1]
-let rise = ohi[1, n - 1] * (1 - ohi[0, n - 2])
-let nrise = mean(rise) * length(rise)
-if nrise < 4
-  echo "ERROR: bias bench: copy B's oscillator makes fewer than four rising edges"
-  quit 1
-end
-let t1 = vecmin(tr + big * (1 - rise))
-let t2 = vecmin(tr + big * (1 - rise * (tr gt t1 + 1n)))
-let t3 = vecmin(tr + big * (1 - rise * (tr gt t2 + 1n)))
-let tl = vecmax(tr * rise)
-let tm = vecmax(tr * rise * (tr lt tl - 1n))
-let k2 = floor(t2 / 1n + 0.5)
-let k3 = floor(t3 / 1n + 0.5)
-let km = floor(tm / 1n + 0.5)
-let kl = floor(tl / 1n + 0.5)
-let ipd_a = mean(ibb[k2, k3 - 1])
-let ipd_b = mean(ibb[km, kl - 1])
-let okb = (abs(ipd_b / ipd_a - 1) lt 0.02) * (ipd_a gt 0)
-if okb < 0.5
-  echo "ERROR: bias bench: copy B is not settled in power-down"
-  quit 1
-end
-let idd_pd_ua = mean(ibb[k2, kl - 1]) * 1e6
-
 let iref_ua = iref_on * 1e6
 let idd_on_ma = ib_on * 1e3
 echo "iref_ua = $&iref_ua"
 echo "idd_on_ma = $&idd_on_ma"
 echo "vg_v = $&vg_on"
 echo "vcas_v = $&vcas_on"
-echo "idd_pd_ua = $&idd_pd_ua"
 echo "vcas_settle_ns = $&vcas_settle_ns"
 echo "vgt_droop_pct = $&vgt_droop_pct"
 echo "icell_fall_ns = $&icell_fall_ns"

@@ -8,9 +8,9 @@ Listral pdown: supply current late in a long power-down, averaged over a refresh
 * compares these with the RTL). The deck compiles the same RTL with a period of W + 4 and an
 * init window of two clocks, as the refresh bench does, and the post step scales the window's
 * charge by the period of P cycles.
-.param refresh_period = 16384
-.param refresh_window = 8
-.param refresh_settle = 2
+.param refresh_period = 11264
+.param refresh_window = 6
+.param refresh_settle = 1
 .param refresh_release = 1
 .param short_period = {refresh_window + 4}
 .csparam refresh_period = {refresh_period}
@@ -75,6 +75,10 @@ Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
 * the oscillator output's pin and wiring load
 Cosc osc 0 10f
 
+* Gear and steps of at most 5 ns, so that the count sees every trip pulse of the oscillator:
+* with the trapezoidal rule or 20 ns steps the ramp rang at each trip and cycles were lost
+.options method=gear
+
 .control
 set num_threads=1
 let p = short_period
@@ -96,7 +100,7 @@ save time v(osc) v(rw) v(rs) v(pd) i(vdd) i(vch)
 let thr = vddv / 2
 set thr = "$&thr"
 stop when v(rs) > $thr
-tran 2n 60u 0 20n
+tran 2n 60u 0 5n
 delete all
 stop when v(rw) < $thr
 resume

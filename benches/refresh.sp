@@ -7,9 +7,9 @@ Listral refresh: one refresh window late in a long power-down, VGT starting 2 % 
 * The sequencer's refresh count as rtl/wake_seq.sv sets it by default (tests/test_refresh.py
 * compares these with the RTL): a period of P oscillator cycles, a window of the last W, the
 * strong path closed from A cycles after the window opens until C cycles before it ends.
-.param refresh_period = 16384
-.param refresh_window = 8
-.param refresh_settle = 2
+.param refresh_period = 11264
+.param refresh_window = 6
+.param refresh_settle = 1
 .param refresh_release = 1
 * The deck compiles the same RTL with a period of W + 4, so that a window opens four cycles
 * after the count starts, and with an init window of two clocks in place of 1024, whose clock
@@ -80,6 +80,10 @@ Xdut rfin rfout vgt vdt vdd 0 pd fc init rw rs osc listral
 * the oscillator output's pin and wiring load
 Cosc osc 0 10f
 
+* Gear and steps of at most 5 ns, so that the count sees every trip pulse of the oscillator:
+* with the trapezoidal rule or 20 ns steps the ramp rang at each trip and cycles were lost
+.options method=gear
+
 .control
 set num_threads=1
 let p = short_period
@@ -103,7 +107,7 @@ save time v(vgtc) v(vgon) v(rfin) v(osc) v(rw) v(rs) v(pd) v(xdut.vcas) i(vdd) i
 let thr = vddv / 2
 set thr = "$&thr"
 stop when v(rs) > $thr
-tran 2n 60u 0 20n
+tran 2n 60u 0 5n
 delete all
 stop when v(rw) < $thr
 resume

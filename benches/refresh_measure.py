@@ -8,8 +8,11 @@ import numpy as np
 
 HOLD_F = 20e-9       # VGT's decap and Cin, which hold the gate line between windows
 EDGE_LAG = 0.05      # a sequencer output follows its oscillator edge within this share of a cycle
-IDLE_MATCH = 0.02    # first and last idle cycles before the window
-AFTER_MATCH = 0.10   # idle current after the window against before it
+# The oscillator's own current creeps by 10 to 20 % over its first tens of us while its nA
+# reference recovers from its switching, so the idle cycles agree only that far. The idle
+# current is under 1 uA against a window of tens of nC, so this moves no figure.
+IDLE_MATCH = 0.25    # first and last idle cycles before the window
+AFTER_MATCH = 0.25   # idle current after the window against before it
 STATIC_VG = 1e-4     # the on-state copy's vg over the run
 
 

@@ -469,6 +469,8 @@ def startup_measure(t, supply, iref, ramp, least=5e-6):
 # the refresh oscillator's start-up
 
 OSC_END = 20e-6
+# the sequencer's refresh period in oscillator cycles, P of rtl/wake_seq.sv (a test compares them)
+REFRESH_PERIOD = 11264
 OSC_PD = 0.2e-6
 OSC_SWING = 0.1
 # the period still creeps by about 0.5 % a period 20 us after PD rises, while the
@@ -603,6 +605,7 @@ def run(folder, header, netlist, vdd):
     values["osc_edge_us"] = edge * 1e6
     values["osc_start_us"] = start * 1e6
     values["osc_period_us"] = period * 1e6
+    values["refresh_period_ms"] = REFRESH_PERIOD * period * 1e3
 
     return values, report
 

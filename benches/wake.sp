@@ -17,26 +17,26 @@ Listral wake: 500 MHz tone through a power-down of t_pd_min, then the wake-up, a
 
 * PD falls in a refresh window
 * Three more power-downs follow, each from the end of the previous wake-up, with rw and rs
-* shaped as the sequencer's count makes them at an oscillator period of 1.2 us: rw for W = 8
-* periods, rs from A = 2 periods after rw rises until C = 1 period before rw falls. The
+* shaped as the sequencer's count makes them at an oscillator period of 1.5 us: rw for W = 6
+* periods, rs from A = 1 period after rw rises until C = 1 period before rw falls. The
 * window comes t_pd_min after PD rises, once the cells are off, as it would late in a long
 * power-down. start: PD falls 100 ns after rw rises, with the reference just starting.
-* middle: PD falls 4 periods into the window, with rs high and the strong path closed. end:
+* middle: PD falls 3 periods into the window, with rs high and the strong path closed. end:
 * PD falls 30 ns after rw falls, with the reference stopping. The tone runs only over the
 * last 300 ns of each power-down and the wake-up after it.
-.param t_osc = 1.2u
+.param t_osc = 1.5u
 .param t_rise2 = {t_fall + t_after}
 .param t_rw2 = {t_rise2 + t_pd_min}
 .param t_fall2 = {t_rw2 + 100n}
 .param t_rise3 = {t_fall2 + t_after}
 .param t_rw3 = {t_rise3 + t_pd_min}
-.param t_rs3 = {t_rw3 + 2 * t_osc}
-.param t_fall3 = {t_rw3 + 4 * t_osc}
+.param t_rs3 = {t_rw3 + t_osc}
+.param t_fall3 = {t_rw3 + 3 * t_osc}
 .param t_rise4 = {t_fall3 + t_after}
 .param t_rw4 = {t_rise4 + t_pd_min}
-.param t_rs4 = {t_rw4 + 2 * t_osc}
-.param t_rs4_end = {t_rw4 + 7 * t_osc}
-.param t_rw4_end = {t_rw4 + 8 * t_osc}
+.param t_rs4 = {t_rw4 + t_osc}
+.param t_rs4_end = {t_rw4 + 5 * t_osc}
+.param t_rw4_end = {t_rw4 + 6 * t_osc}
 .param t_fall4 = {t_rw4_end + 30n}
 .param t_end = {t_fall4 + t_after}
 * the tone stops 20 ns after PD rises, so that each wake-up's record ends on a full tone

@@ -8,16 +8,17 @@
 module wake_seq #(
     parameter int N = 9,
     parameter int M = 1024,
-    // refresh count, in osc cycles of 1.47 us at tt (1.25 to 2.07 us over the corners)
-    // P: a refresh period of 24 ms at tt and 23 ms at ff_hot, where the decaps' insulation
-    // sets VGT's droop
-    parameter int P = 16384,
+    // refresh count, in osc cycles of about 1.5 us at tt (1.3 to 2.4 us over the corners)
+    // P: the period stays under 30 ms at ss_hot, where the oscillator is slowest and the
+    // decaps' insulation is 1 Gohm, and long enough at ff_hot that the windows' charge
+    // averages to about 2.5 uA
+    parameter int P = 11264,
     // W: the window's length; W / P sets the windows' share of the PD current
-    parameter int W = 8,
+    parameter int W = 6,
     // A: the reference's start-up and vgi's settling before the strong path closes
-    parameter int A = 2,
+    parameter int A = 1,
     // C: the strong path opens this many cycles before the replica stops; the W - A - C
-    // cycles between cover five of VGT's time constants at ss_cold
+    // cycles between cover 2.5 of the time constants of VGT and Cac_in at ss_cold
     parameter int C = 1
 ) (
     input  logic clk,

@@ -5,9 +5,9 @@ module wake_seq_tb;
     localparam int N = 9;
     localparam int M = 1024;
     localparam realtime PERIOD = 10.0;
-    localparam int P = 16384;
-    localparam int W = 8;
-    localparam int A = 2;
+    localparam int P = 11264;
+    localparam int W = 6;
+    localparam int A = 1;
     localparam int C = 1;
 
     localparam int PULSES = 600;

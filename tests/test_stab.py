@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -299,3 +300,9 @@ def test_garbled_osc_waveform_is_an_error():
         stab.osc_measure(t, pd[:-1], osc, 1.8)
     with pytest.raises(stab.StabError, match="one PD rise"):
         stab.osc_measure(t, np.zeros_like(t), osc, 1.8)
+
+
+def test_refresh_period_is_the_rtls_default():
+    rtl = (Path(stab.ROOT) / "rtl" / "wake_seq.sv").read_text()
+    found = re.findall(r"parameter\s+int\s+P\s*=\s*(\d+)", rtl)
+    assert found == [str(stab.REFRESH_PERIOD)]
