@@ -22,16 +22,12 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done rtl
 
-# The wake-up sequencer, compiled for ngspice's d_cosim (Icarus). The short build differs in
-# P alone, P = W + 2, so that a refresh window opens two osc cycles after the count starts.
-rtl: build/rtl/wake_seq.vvp build/rtl/wake_seq_short.vvp
+# The wake-up sequencer, compiled for ngspice's d_cosim (Icarus). The refresh and pdown
+# decks compile their own build with a short refresh period.
+rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
-
-build/rtl/wake_seq_short.vvp: rtl/wake_seq.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Pwake_seq.P=10 -o $@ $<
 
 # The drawn cells. Magic writes each finger of da_cell as a transistor, so the simulated
 # netlist is Magic's extraction with the fingers merged (signoff/da_cell.toml names it).

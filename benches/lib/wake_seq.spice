@@ -1,6 +1,6 @@
 * wake_seq (rtl/wake_seq.sv) in Icarus under d_cosim, with analog ports
-* Build: make rtl, which writes build/rtl/wake_seq.vvp and build/rtl/wake_seq_short.vvp (P = W + 2,
-* a refresh window two osc cycles after the count starts)
+* Build: make rtl, which writes build/rtl/wake_seq.vvp; the refresh and pdown decks compile
+* their own with a short refresh period
 * ngspice lower-cases the strings of a .model line, so a deck copies the compiled file into
 * its run folder before its first analysis and the model names it relatively:
 *   shell cp $ROOT/build/rtl/wake_seq.vvp wake_seq.vvp
