@@ -248,8 +248,13 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
        6 us after PD fell (review run of wake_pdstart stretched at ss_cold), 3.3 % low at
        ff_hot.
      - high
-     - One replica sets vg in every mode and refreshes VGT during power-down.
-     - not covered yet (refresh work); row vgt_hold stays listed in signoff/pending
+     - One replica sets vg in every mode and refreshes VGT during power-down: every
+       11264 cycles of an on-chip oscillator a window of six cycles runs the reference and
+       the replica and closes a strong lvt switch onto VGT for four.
+     - rows vgt_hold (VGT within 0.3 % of the part's own vg at the end of a window from a
+       start 2 % off), tone_long_pd (the tone within 2 % of the on state after a wake
+       from VGT 0.3 % low), refresh_droop, refresh_period; crossings outside CI (design
+       notes, One replica and the refresh)
    * - R30
      - The sign-off took 75 minutes and 312 CPU-minutes on 8 cores, more than a 2-core
        CI machine runs in its 120 minutes.
@@ -265,29 +270,34 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - The replica's 0.88 mS cannot correct VGT in the 80 ns fast-charge window through
        any switch (10 nF / 0.88 mS is 11 us).
      - high
-     - That way is dropped. VGT is corrected during power-down instead.
-     - not covered yet (refresh work)
+     - That way is dropped. VGT is corrected during power-down instead, and in operation
+       the strong path closes about 0.5 to 1 us after PD falls, once vgi has settled.
+     - rows vgt_hold and tone_long_pd; wake_150ns judges PD falls at the start, in the
+       middle and at the end of a refresh window
    * - R32
      - A hold reference of its own cannot follow each part's own vg under mismatch (about
        6.3 mV sigma, 2 % of tone).
      - high
      - VGT after a long power-down comes from the part's own replica; the mismatch run
        judges each sample against its own on-state vg.
-     - not covered yet (refresh work)
+     - rows vgt_hold_mm and powerup_vgt_mm (30 samples at tt, operating points of the
+       window and the init window against each sample's on-state vg)
    * - R33
      - The bench decaps have no insulation resistance, so no bench sees VGT drift over a
        gap that the specification does not bound (about 90 mV/s at ff_hot).
      - high
      - The bench's coupling and termination decaps get 10 Gohm at 25 C and 1 Gohm at
        85 C; VGT is refreshed during power-down.
-     - not covered yet (refresh work)
+     - benches/lib/passives.spice (the insulation in every bench); rows refresh_droop
+       (at most 0.3 % over a period at ff_hot) and refresh_period (at most 30 ms)
    * - R34
      - Standby entry starves the replica through vcas while the vg switch is closed, and
        each entry walks VGT by 0.8 to 1.4 % of tone at ss_cold.
      - high
      - The replica gets a cascode bias of its own, and the vg switch opens from any entry
        until vgi has settled.
-     - not covered yet (refresh and standby work)
+     - the replica's own cascode bias is built (vcasr, used in every mode); the standby
+       entry and its ten SB cycles are standby work, not built yet
    * - R35
      - With every lever first named at full effect about 177 CPU-minutes remained.
      - high
@@ -303,13 +313,15 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - high
      - The replica reaches VGT through a strong lvt pfet path held off between windows;
        the refresh bench starts 2 % off.
-     - not covered yet (refresh work)
+     - row vgt_hold; the fault refresh_strong_path (rs kept from the strong path's
+       control) fails it at every corner; the window's loop in the stab bench
    * - R37
      - Starting the replica in power-down through vbp starts MP2, and vcas escapes.
      - high
      - The replica gets a feed and a cascode of its own; vbp is held at vdd through a
        window.
-     - not covered yet (refresh work)
+     - rows refresh_vcas (vcas at most 0.1 V) and refresh_cells (at most 29 uA through
+       the choke) in a window late in a long power-down
    * - R38
      - A 5 us init window charges VGT but leaves Cac_in 52 mV short from a 1 us supply
        ramp, so the gates start every burst about 2.8 % low at ss_cold; powerup judged VGT
@@ -336,13 +348,16 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
    * - R40
      - A sleep clock from the host leaves VGT unheld when it stops, or a window open.
      - medium
-     - The refresh is timed by an on-chip oscillator, and a window ends on a local count.
-     - not covered yet (refresh work)
+     - The refresh is timed by an oscillator in bias_mirror, and wake_seq counts its
+       cycles; a window ends on that count whatever the host's clock does, and at once
+       when PD falls.
+     - rows seq_release (the testbench checks the windows), osc_startup, refresh_period;
+       the fault wake_seq_refresh_count; the oscillator at the corners and crossings
+       outside CI (`make osc`)
    * - R41
      - The power-up replica is a second reference: vg during init differs from the main
        replica's by 5.14 mV sigma, at worst 14.3 mV (4.7 % of tone), over 30 samples.
      - medium
      - One replica defines vg in every mode; any other path only adds slew current.
-     - row powerup_slew_off (the slew path carries nothing at the power-up replica's
-       level); the single replica is not built yet (refresh work), and powerup_level
-       prints the power-up replica's offset from the main replica
+     - rows powerup_slew_off (the slew path carries nothing at the replica's level),
+       powerup_vgt_mm and vgt_hold_mm

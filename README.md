@@ -13,16 +13,19 @@ The gate and drain lines are lumped constant-k sections of about 55 ohm, termina
 referred to vcas on the drain), so that the two sections stay within 5 % of each other over
 the corners and no gate oxide carries the drain line against vss.
 A beta-multiplier reference, whose Rb of n+ diffusion and poly keeps the cells' current
-within 1.6x over the corners, and a 1:33 replica of one cell set the gate-line DC (vg) and
-the cascode bias (vcas). vcas reaches the cells through a 20 kohm filter against the
-reference's noise, bypassed during the fast charge. With PD high, vg is held by a hold bias
-of its own (a weak-inversion beta multiplier into a stack of short nfets), and vcas is
-pulled down by a sink whose current is set by a poly resistor, so that the cells' current
-falls with a bounded slope at every corner. When PD falls, the sequencer wake_seq opens an
-80 to 90 ns fast-charge window on vcas. After reset it also holds an init window of 10 us in
-which the bias runs whatever PD says, a power-up replica thirty times the replica drives VGT
-through a wide switch, and a slew path adds up to 3.6 mA at ss_cold while VGT is more than
-about 2 % under that replica's level.
+within 1.6x over the corners, and a replica of 30/33 of one cell set the gate-line DC (vg)
+and the cascode bias (vcas). The same replica, with its own feed and cascode bias, sets vg
+in operation, through the power-up and in power-down, and reaches VGT through a strong lvt
+switch. vcas reaches the cells through a 20 kohm filter against the reference's noise,
+bypassed during the fast charge. With PD high, vcas is pulled down by a sink whose current
+is set by a poly resistor, so that the cells' current falls with a bounded slope at every
+corner, and VGT keeps vg on its decap. An oscillator of about 100 nA in bias_mirror clocks
+a count in the sequencer wake_seq, which every 11264 cycles (about 19 ms) opens a refresh
+window of six cycles: the reference and the replica run, and the strong switch closes for
+four cycles, so that VGT returns to the part's own vg whatever the decaps leaked. When PD
+falls, wake_seq opens an 80 to 90 ns fast-charge window on vcas. After reset it also holds
+an init window of 10 us in which the bias runs whatever PD says and a slew path adds up to
+3.6 mA at ss_cold while VGT is more than about 2 % under the replica's level.
 
 The datasheet is doc/datasheet.md. It gives the pins, operating conditions, the
 characteristics at the five corners and under mismatch, the curves and the application
@@ -40,18 +43,19 @@ notes.
           [da_term]- VDT (bench decap)
 
  bias_ref --iref--> bias_mirror --vg, vcas-->        PD pin --> bias_ref, bias_mirror, wake_seq
- clk, rst_n (bench) --> wake_seq --fc, init--> bias_mirror, bias_ref
+ clk, rst_n (bench) --> wake_seq --fc, init, rw, rs--> bias_mirror, bias_ref
+ bias_mirror --osc--> wake_seq
 ```
 
 | block | file | what it contains |
 |---|---|---|
 | `da_cell` | cells/da_cell.spice, layout/da_cell.tcl | M1 198/0.15 um (nf 66), Rs 10.16 ohm of ten res_high_po segments, Cs 83 fF MIM (6.3 x 6.3 um), M2 300/0.15 um (nf 100), 2.5 pF vcas decap, line pads (4.3 um MIM on g, 30/0.5 pfet in accumulation on d, referred to vcas) |
 | `da_term` | cells/da_term.spice, layout/da_term.tcl | 50 ohm of 13 res_high_po segments, sized for 36 mA |
-| `bias_ref` | cells/bias_ref.spice | beta-multiplier reference with start-up, Rb of n+ diffusion and poly, 96 uA out at tt; init overrides PD |
-| `bias_mirror` | cells/bias_mirror.spice | 1:33 cell replica for vg, lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, hold bias on vg (its own beta multiplier, on only in power-down), power-up path (a replica thirty times the replica and a slew path, on only in the init window) |
+| `bias_ref` | cells/bias_ref.spice | beta-multiplier reference with start-up, Rb of n+ diffusion and poly, 96 uA out at tt; init and a refresh window (rw) override PD |
+| `bias_mirror` | cells/bias_mirror.spice | cell replica (30/33 of a cell) with its own feed and cascode bias, on whenever the reference runs, and its strong path XMTI to vg; lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, slew path for the init window; refresh oscillator bias_osc (about 1.5 us a cycle, 67 to 168 nA) |
 | `listral` | cells/listral.spice | top: `da_core` (lines, cells, terminations) and the bias |
-| `wake_seq` | rtl/wake_seq.sv | fc rises when PD falls and falls on the ninth clock edge; init is high for 1024 clock edges after reset |
-| bench parts | benches/lib/passives.spice | line coils (Q = 10 at 2 GHz), choke 1.5 uH, 10 nF coupling and decaps |
+| `wake_seq` | rtl/wake_seq.sv | fc rises when PD falls and falls on the ninth clock edge; init is high for 1024 clock edges after reset; with PD high, a count of osc cycles raises rw for 6 cycles in every 11264 and rs inside it |
+| bench parts | benches/lib/passives.spice | line coils (Q = 10 at 2 GHz), choke 1.5 uH, 10 nF coupling and decaps with an insulation resistance of 10 Gohm at 25 C and 1 Gohm at 85 C |
 
 ### Pins of listral
 
@@ -65,106 +69,115 @@ notes.
 | pd | in | power-down, active high |
 | fc | in | fast charge of vcas, from wake_seq |
 | init | in | power-up window, from wake_seq |
+| rw | in | refresh window, from wake_seq: the reference and the replica run with PD high |
+| rs | in | strong path closed in a refresh window, from wake_seq |
+| osc | out | refresh oscillator's clock to wake_seq, a low pulse of 2 to 3 ns on each cycle while PD is high |
 
 ### Timing
 
 | parameter | value | where it is checked |
 |---|---|---|
-| wake-up, PD fall to the tone within 5 % | at most 150 ns | rows wake_150ns, wake_short_pulse, wake_from_pd_start, wake_after_powerup |
+| wake-up, PD fall to the tone within 5 % | at most 150 ns | rows wake_150ns (also with PD falling at the start, in the middle and at the end of a refresh window), wake_short_pulse, wake_from_pd_start, wake_after_powerup |
 | t_pd_min, the shortest power-down after which the wake-up is specified | 5 us | the wake bench holds PD for t_pd_min |
 | shorter PD pulses (300 ns) | wake within 150 ns | row wake_short_pulse |
 | t_startup, supply at 1.71 V until PD may fall | 15 us | locked row startup (iref, vcas and VGT within 2 % of their final values, at most 200 us); rows powerup_vgt and powerup_rfin (VGT and rfin within 1 % of the part's own vg 2 us after init falls, 10 us and 1 us supply ramps); powerup_pdhigh releases PD at 15 us |
 | fast-charge window | 9 clock edges, 80 to 90 ns at 100 MHz with PD asynchronous to the clock | row vcas_settle (the shortest window) |
 | init window | 1024 clocks after reset (10.24 us at 100 MHz) | benches powerup and powerup_pdhigh |
+| refresh period with PD high | 11264 oscillator cycles, 16 to 27 ms over the corners | row refresh_period (12 to 30 ms) |
+| refresh window | 6 cycles (8 to 15 us): the reference and the replica start, the strong path closes after 1 cycle and opens 1 cycle before the window ends | rows vgt_hold (VGT within 0.3 % of the part's own vg at the window's end), refresh_vcas, refresh_cells |
+| PD current with the refresh | idle current plus one window's charge over a period, 4.1 uA at ff_hot | locked row pd_current (at most 5 uA) |
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 9bec5b2,
-2026-12-21, with an empty HOME and CI=true on 8 cores. It took 13 min 22 s of wall time and
-79.0 CPU-minutes (user 76 min 45 s, sys 2 min 18 s), of which listral's rows took 600 s and
-its faults 105 s. pytest passed 99 tests, da_cell and da_term ended SIGNOFF PASS, and
-listral SIGNOFF OPEN on vgt_hold alone, which signoff/pending lists. Two earlier runs of
-the same circuits gave the same figures but the ring-down's: d6c546b in 12 min 29 s and
-74.9 CPU-minutes, and d01774c, with the slew path's loop added to the stab bench, in 14 min
-49 s and 87.5 CPU-minutes. The core is simulated
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 86ce09a,
+2026-12-21, with an empty HOME and CI=true on 8 cores. It took 17 min 15 s of wall time and
+97.0 CPU-minutes (user 94 min 36 s, sys 2 min 25 s), of which listral's rows took 742 s and
+its faults 224 s. pytest passed 133 tests, and da_cell, da_term and listral ended SIGNOFF
+PASS, with the stretch row flat_4g listed in signoff/pending. The core is simulated
 from its extraction: da_cell and da_term are drawn (layout/), and listral.toml gives their
 layouts, so every bench runs on Magic's extraction of them, da_cell's with its fingers
 merged (layout/merge_fingers.py). The bias blocks are not drawn and stay schematic with
 wire-load estimates, which is why signoff's own tables say "on the schematic". "model"
 marks a figure of the scikit-rf model, and "RTL" one of the sequencer's testbench. "Worst"
 is the worst of the five corners. Each bench's time at each corner in that run is in the
-design notes (section Run time within the budget).
+design notes (section One replica and the refresh).
 
 | row | limit | source | tt | worst (corner) | status |
 |---|---|---|---|---|---|
-| s21_100m: S21 at 100 MHz | 5 to 11 dB | extracted | 7.97 dB | 7.58 dB (ff_hot); 8.19 dB (ss_cold) | met |
+| s21_100m: S21 at 100 MHz | 5 to 11 dB | extracted | 7.97 dB | 7.62 dB (ff_hot); 8.12 dB (ss_cold) | met |
 | function_tt: S21 at 100 MHz at tt | 5 to 11 dB | extracted | 7.97 dB | | met |
-| s21_100m_mismatch: 30 samples at tt | 5 to 11 dB | extracted | | 7.59 to 8.29 dB | met |
-| flat_3g: largest S21 change, 10 MHz to 3 GHz | at most 1.5 dB | extracted | 0.26 dB | 1.20 dB (ff_cold) | met |
-| s11_3g: largest S11 to 3 GHz | at most -8 dB | extracted | -24.1 dB | -17.4 dB (ff_cold) | met |
+| s21_100m_mismatch: 30 samples at tt | 5 to 11 dB | extracted | | 7.79 to 8.22 dB | met |
+| flat_3g: largest S21 change, 10 MHz to 3 GHz | at most 1.5 dB | extracted | 0.26 dB | 1.21 dB (ff_cold) | met |
+| s11_3g: largest S11 to 3 GHz | at most -8 dB | extracted | -24.2 dB | -17.4 dB (ff_cold) | met |
 | s22_3g: largest S22 to 3 GHz | at most -8 dB | extracted | -12.7 dB | -11.6 dB (ss_hot) | met |
-| stability: least mu, 10 MHz to 20 GHz | at least 1 | extracted | 1.57 | 1.55 (ss_cold) | met |
-| wake_150ns: PD fall to the tone within 5 % | at most 150 ns | extracted | 46 ns | 64 ns (ss_cold); 62 ns (ss_hot) | met |
-| pd_current: PD high, ff_hot, sequencer leakage included | at most 5 uA | extracted | | 1.60 uA (ff_hot) | met |
-| power | at most 80 mW | extracted | 28.2 mW | | met |
-| power_mismatch: 30 samples at tt | at most 80 mW | extracted | | 25.3 to 31.3 mW | met |
-| nf_1g: NF at 1 GHz, source at 290 K | at most 9 dB | extracted | 5.43 dB | 6.16 dB (ff_hot) | met |
+| stability: least mu, 10 MHz to 20 GHz | at least 1 | extracted | 1.56 | 1.54 (ss_cold) | met |
+| wake_150ns: PD fall to the tone within 5 %, also from three points of a refresh window | at most 150 ns | extracted | 46 ns | 64 ns (ss_cold); 62 ns (ss_hot) | met |
+| pd_current: PD high, averaged over a refresh period with its window, sequencer leakage included | at most 5 uA | extracted | | 4.14 uA (ff_hot) | met |
+| power | at most 80 mW | extracted | 34.7 mW | | met |
+| power_mismatch: 30 samples at tt | at most 80 mW | extracted | | 32.9 to 37.3 mW | met |
+| nf_1g: NF at 1 GHz, source at 290 K | at most 9 dB | extracted | 5.43 dB | 6.15 dB (ff_hot) | met |
 | prbs_2g5: bit errors of 2.5 Gb/s PRBS7 | 0 | extracted | 0 | 0 at every corner | met |
-| startup: supply at 1.71 V to the bias within 2 % | at most 200 us | extracted | 3.3 us | 3.9 us (ss_cold) | met |
-| bias_loop_stability: least phase margin of the bias loops | at least 45 deg | schematic | 91.1 deg | 90.9 deg (ss_cold) | met |
+| startup: supply at 1.71 V to the bias within 2 % | at most 200 us | extracted | 3.3 us | 4.2 us (ss_cold) | met |
+| bias_loop_stability: least phase margin of the bias loops | at least 45 deg | schematic | 138.1 deg | 135.6 deg (ss_cold, ff_hot) | met |
 | model_s21_2g: model against transistors, S21 at 2 GHz | at most 0.7 dB | model | 0.14 dB | 0.17 dB (ff_hot) | met |
 | seq_release: release-count failures | 0 | RTL | 0 | | met |
-| flat_4g (stretch) | at most 1.5 dB | extracted | 0.26 dB | 1.67 dB (ss_hot, ff_cold) | missed, listed |
-| eye_2g5 (stretch): vertical opening | at least 70 % | model | 95.1 % | 89.7 % (ff_cold) | met |
+| flat_4g (stretch) | at most 1.5 dB | extracted | 0.26 dB | 1.68 dB (ss_hot, ff_cold) | missed, listed |
+| eye_2g5 (stretch): vertical opening | at least 70 % | model | 95.1 % | 89.6 % (ff_cold) | met |
 | area_cell, area_term (reported) | none | layout | 3480 um2, 1559 um2 | | core_area_um2 = 17036 um2 |
 
 The project's own rows (signoff/listral.toml), from the same run:
 
 | row | guards | limit | tt | worst (corner) |
 |---|---|---|---|---|
-| power_budget | R19 | at most 40 mW at tt | 28.2 mW | |
-| power_corners | R19 | at most 60 mW | 28.2 mW | 36.1 mW (ff_hot); 20.8 mW (ss_cold) |
-| ringdown_decay | R5 | at least 40 dB | 160 dB | 159 dB (ff_cold) |
-| wake_drain_max (wake.vd_max_v) | R3 | at most 1.95 V | 1.848 V | 1.938 V (ff_cold) |
-| pd_entry_kick (pdown.vd_max_v) | R3, S3 | at most 1.95 V | 1.810 V | 1.910 V (ff_cold) |
-| pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 16.7 mA/us (ff_cold) |
+| power_budget | R19 | at most 40 mW at tt | 34.7 mW | |
+| power_corners | R19 | at most 60 mW | 34.7 mW | 45.0 mW (ff_hot); 25.2 mW (ss_cold) |
+| ringdown_decay | R5 | at least 40 dB | 158 dB | 158 dB (tt, ss_cold) |
+| wake_drain_max (wake.vd_max_v) | R3 | at most 1.95 V | 1.848 V | 1.939 V (ff_cold) |
+| pd_entry_kick (pd_entry.vd_max_v) | R3, S3 | at most 1.95 V | 1.810 V | 1.910 V (ff_cold) |
+| pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 17.0 mA/us (ff_cold) |
 | wake_short_pulse (300 ns PD pulse) | short pulse | at most 150 ns | 32 ns | 40 ns (ss_cold, ss_hot) |
-| wake_from_pd_start (judged against an on-state copy) | S1, R25 | at most 150 ns | 48 ns | 62 ns (ss_cold, ss_hot) |
+| wake_from_pd_start (after a long PD, VGT 0.3 % low, against an on-state copy) | S1, R25 | at most 150 ns | 46 ns | 66 ns (ss_cold) |
+| tone_long_pd (the tone after that wake against the on state) | R29 | at most 2 % | 0.61 % | 1.11 % (ss_cold) |
 | wake_after_powerup (PD high through the power-up) | R11 | at most 150 ns | 46 ns | 64 ns (ss_cold) |
-| powerup_vgt, powerup_rfin (10 us ramp, 2 us after init falls, against the part's own vg) | R38 | at most 1 % | 0.09 %, 0.09 % | 0.48 %, 0.49 % (ss_cold) |
-| powerup_fast_vgt, powerup_fast_rfin (the same from a 1 us ramp) | R38 | at most 1 % | 0.20 %, 0.21 % | 0.73 %, 0.73 % (ss_cold) |
-| powerup_slew_off (slew path's current at the power-up replica's level) | R41 | at most 1 uA | 0.008 uA | 0.19 uA (ff_hot) |
-| bias_pd_current | R10 | at most 1.5 uA | 0.74 uA | 1.11 uA (ff_hot) |
+| powerup_vgt, powerup_rfin (10 us ramp, 2 us after init falls, against the part's own vg) | R38 | at most 1 % | 0.008 %, 0.017 % | 0.042 %, 0.074 % (ss_cold) |
+| powerup_fast_vgt, powerup_fast_rfin (the same from a 1 us ramp) | R38 | at most 1 % | 0.025 %, 0.054 % | 0.090 %, 0.158 % (ss_cold) |
+| powerup_slew_off (slew path's current at the replica's level) | R41 | at most 1 uA | 0.008 uA | 0.19 uA (ff_hot) |
+| powerup_pd_vgt, powerup_pd_slope (PD rising inside the init window) | R37 | at most 1 %, 32 mA/us | 0.002 %, 10.5 mA/us | 0.005 % (ff_hot), 16.9 mA/us (ff_cold) |
+| bias_pd_current (idle current between refresh windows) | R10 | at most 1.5 uA | 0.085 uA | 0.571 uA (ff_hot) |
 | vcas_settle | fast charge, R20 | at most 30 ns | 0 ns | 0 ns at every corner |
-| vgt_hold | S1, R25 | at most 1 % | 0.71 % | **1.76 % (ff_hot)**, 1.60 % (ss_cold), 1.12 % (ff_cold): missed, listed |
-| line_match | R9, R12 | at most 5 % | 0.20 % | 3.00 % (ff_hot) |
-| nf_band: largest NF, 30 MHz to 3 GHz | R18 | at most 9 dB | 7.99 dB | 8.53 dB (ff_hot) |
-| compress_margin: output 1-dB compression at 1 GHz | linearity | at least -2 dBm | 3.15 dBm | 1.91 dBm (ss_hot) |
-| drain_oxide_prbs, drain_oxide_compress (drain line against vcas) | R28 | at most 1.95 V | 0.711 V, 0.921 V | 0.887 V, 1.082 V (ff_hot) |
+| vgt_hold (VGT at a refresh window's end from 2 % off, against the part's own vg) | R29, R36 | at most 0.3 % | 0.084 % | 0.154 % (ss_cold) |
+| refresh_droop (VGT's drift over a refresh period) | R33 | at most 0.3 % at ff_hot | | 0.052 % (ff_hot) |
+| refresh_period | R33, R40 | 12 to 30 ms | 19.2 ms | 16.3 ms (ff_cold); 27.0 ms (ss_hot) |
+| refresh_vcas, refresh_cells (in a window late in a long PD) | R37 | at most 0.1 V, 29 uA | 0.07 mV, 0.008 uA | 0.09 mV, 0.084 uA (ff_hot) |
+| line_match | R9, R12 | at most 5 % | 0.21 % | 2.92 % (ff_hot) |
+| nf_band: largest NF, 30 MHz to 3 GHz | R18 | at most 9 dB | 8.03 dB | 8.57 dB (ff_hot) |
+| compress_margin: output 1-dB compression at 1 GHz | linearity | at least -2 dBm | 3.14 dBm | 1.89 dBm (ss_hot) |
+| drain_oxide_prbs, drain_oxide_compress (drain line against vcas) | R28 | at most 1.95 V | 0.711 V, 0.920 V | 0.887 V, 1.085 V (ff_hot) |
 | noise_source_290k | S2 | 0.99 to 1.01 | 1.000 | 1.000 |
 | poly_thermal_noise | noise | 0.95 to 1.05 | 0.999 | 0.999 |
-| cells_current_mm (mean + 3 sigma, 30 samples at tt) | power | at most 18 mA | | 17.28 mA |
+| cells_current_mm (mean + 3 sigma, 30 samples at tt) | power | at most 18 mA | | 16.56 mA |
 | vcas_release_mm (30 samples at tt) | fast charge | at most 30 ns | | 0 ns |
-| mirror_ready_ringing, mirror_ready_overshoot | R17 | 0 crossings, at most 10 % | 0, 1.04 % | 0, 1.88 % (ff_cold) |
+| vgt_hold_mm, powerup_vgt_mm (30 samples at tt, VGT in a window and in the init window against each sample's vg) | R32, R41 | at most 0.3 %, 1 % | | 8e-9 %, 2.4e-4 % |
+| mirror_ready_ringing, mirror_ready_overshoot | R17 | 0 crossings, at most 10 % | 0, 1.33 % | 0, 2.46 % (ff_cold) |
 | ref_startup_fast, ref_startup_slow (1 us and 1 ms ramps) | R17 | at most 10 us | 0 us, 0 us | 0 us at every corner |
-| hold_startup (PD rising to the hold bias within 1 mV) | R17 | at most 5 us | 0.74 us | 0.78 us (ss_cold) |
-| model_gain (the model's own S21 at 2 GHz) | R14 | 5 to 11 dB | 8.05 dB | 7.45 dB (ss_hot); 8.56 dB (ff_cold) |
+| osc_startup (PD rising to the refresh oscillator's first full-swing edge) | R40 | at most 5 us | 0.004 us | 0.006 us (ss_cold) |
+| model_gain (the model's own S21 at 2 GHz) | R14 | 5 to 11 dB | 8.05 dB | 7.40 dB (ss_hot); 8.61 dB (ff_cold) |
 | flow_route_violations | flow | 0 | 0 | |
-| flow_setup_slow, flow_hold_slow (ss 1.60 V 100 C Liberty) | flow | at least 0 ns | 3.633 ns, 0.928 ns | |
-| flow_setup_fast, flow_hold_fast (ff 1.95 V -40 C Liberty) | flow | at least 0 ns | 5.146 ns, 0.289 ns | |
+| flow_setup_slow, flow_hold_slow (ss 1.60 V 100 C Liberty) | flow | at least 0 ns | 3.463 ns, 0.684 ns | |
+| flow_setup_fast, flow_hold_fast (ff 1.95 V -40 C Liberty) | flow | at least 0 ns | 5.091 ns, 0.210 ns | |
 | seq_gate_level (the routed netlist in the RTL's testbench) | flow | 0 | 0 | |
 
 A time of 0 ns or 0 us means that the figure never left its band: vcas is within 2 % when
-fc falls, and iref is within 2 % before the supply ramp ends. The beta multipliers' own
-loops never reach unity gain (-4.3 to -4.7 dB and -8 dB), so the least margin is the
-replica loop's.
+fc falls, and iref is within 2 % before the supply ramp ends. The beta multiplier's own
+loop never reaches unity gain, so the least margin is the slew path's loop; the replica's
+loop reads the same in operation, during fc, in the init window and in a refresh window.
 
 The flow rows have one figure each, because the routed sequencer is built once and its
 corners are the Liberty views inside the flow (5 % derate, 100 MHz clock).
 
 The model against the transistors, from the model bench of the same run at tt: S21 at
 2 GHz 8.05 against 7.91 dB, flatness to 3 GHz 0.27 against 0.26 dB, group delay at 1 GHz
-81.2 against 81.6 ps, group-delay ripple from 100 MHz to 3 GHz 43.2 against 43.5 ps, and
+81.2 against 81.6 ps, group-delay ripple from 100 MHz to 3 GHz 43.2 against 43.4 ps, and
 NF at 1 GHz 5.43 against 5.43 dB.
 
 Cs, the point of the design, matters little in band and more above it. On the re-centred
@@ -172,17 +185,18 @@ cell at tt it lowers the cell's own Re(Y11) at 3 GHz from 118 to 108 uS (section
 below), a small share of a section's loss beside the coils'. The effect of Cs up to 20 GHz
 in the model is in doc/plots/cs_effect.png (`make model-plots`).
 
-Faults planted in copies (9 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
+Faults planted in copies (11 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
 and Cs swapped, the Cs term's sign flipped, the netlist missing, and the sign of gmbs in
-the extended formula; pytest of the Y11 code fails), the replica resistors at the kit's
-default length in bias_mirror (row cells_current_mm fails, 18.80 mA), the vcas filter's
+the extended formula; pytest of the Y11 code fails), the replica's resistors at the kit's
+default length in bias_mirror (row cells_current_mm fails, 18.08 mA), the vcas filter's
 bypass left open during fc (row vcas_settle fails, 1018 ns), the power-up slew path's feed
-drawn six times too wide (row powerup_slew_off fails, 4.7 to 9.3 mA), M1 drawn and
-netlisted with 10 fingers instead of 66 in da_cell (row model_gain fails, -3.88 dB, while
-model_s21_2g still passes, as review R14 expects), the fc window one clock too long in
-wake_seq (row seq_release fails, 896), and a missing via to the vcas decap in
-layout/da_cell.tcl (LVS of signoff/da_cell.toml fails). Each was caught in the CI run
-above.
+drawn six times too wide (row powerup_slew_off fails, 4.6 to 9.1 mA), rs kept from the
+strong path's control (row vgt_hold fails, 1.99 to 2.00 %), M1 drawn and netlisted with 10
+fingers instead of 66 in da_cell (row model_gain fails, -3.95 dB, while model_s21_2g still
+passes, as review R14 expects), the fc window one clock too long and the refresh window
+one osc cycle short in wake_seq (row seq_release fails, 1077 and 34), and a missing via to
+the vcas decap in layout/da_cell.tcl (LVS of signoff/da_cell.toml fails). Each was caught
+in the CI run above.
 
 ## Layout
 
@@ -199,11 +213,14 @@ and in the design notes.
 
 rtl/wake_seq.sv is checked by tb/wake_seq_tb.sv in Icarus (bench seq): 600 PD pulses from a
 fixed seed, shorter than the fast-charge window, equal to it, longer and rising inside it,
-each window's release count compared with a reference model, and a reset test that counts
-every unknown output as a failure. flow/run.sh takes it through the stock OpenROAD flow
+each window's release count compared with a reference model, the refresh count on an osc
+clock (the first window after PD rises, the window's length, rs inside it, the period, PD
+falling inside a window, nothing while init is high or rst_n is low) against a reference
+model at every edge, and a reset test that counts every unknown output as a failure. flow/run.sh takes it through the stock OpenROAD flow
 (sky130hd) with slow and fast Liberty and a 5 % derate, times the routed netlist one
 corner at a time with OpenSTA, and runs the routed netlist in the same testbench (bench
-flow). The routed block has 65 cells (17 flip-flops) in a 70 x 70 um area. Both benches
+flow). The routed block has 152 cells (35 flip-flops) in a 70 x 70 um area, and osc is a
+second clock, asynchronous to clk, constrained at 500 ns. Both benches
 run once, with no corner, and their figures are in the tables above.
 
 ## Re(Y11) of one cell
@@ -261,15 +278,17 @@ is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 failed stands in signoff/pending, the list of unmet figures and of parts not built yet,
 which CI prints. The specification's limits are in signoff/listral.limits.toml, a locked
 copy. signoff/listral.toml adds the benches, the project's own rows and the faults, and
-signoff/da_cell.toml and signoff/da_term.toml judge the drawn cells alone. In the CI run above da_cell and da_term end SIGNOFF PASS; listral's rows are described above.
+signoff/da_cell.toml and signoff/da_term.toml judge the drawn cells alone. In the CI run above da_cell, da_term and listral end SIGNOFF PASS; listral's rows are described above.
 
 The four crossings of the ranges (ss at 1.71 V and -40 C with res and cap low, ff at 1.71 V
 and 85 C, tt with res high and cap low, and the reverse) were run outside CI: linecap and
-sparam at the first and wake at the second on the re-centred design (commit 87c882e), and
-the bias bench, powerup at both ramps and powerup_level at all four on commit d6c546b.
-Every locked row held. The line sections match within 3.55 % at the first, VGT is within
-0.47 % of vg after every power-up, and the hold bias is 1.53 % off vg at the first (0.59 to
-0.92 % at the others), which is listed in signoff/pending. The runs are in the design notes.
+sparam at the first and wake at the second on the re-centred design (commit 87c882e), the
+bias bench, powerup at both ramps and powerup_level at all four on commit d6c546b, and the
+refresh bench and the oscillator alone at all four on commits a6ef0b9 and 5530fa5. Every
+locked row held. The line sections match within 3.55 % at the first, VGT is within 0.47 %
+of vg after every power-up, and within 0.107 % of vg at the end of a refresh window (the
+hold bias that this replaced was 1.53 % off at the first). The runs are in the design
+notes.
 
 ## Design review
 

@@ -1008,3 +1008,235 @@ benches ran 10 to 25 % longer than in the run of d6c546b with the same decks (po
     to 600 ohm put its gain between -12.5 and 8.5 dB, with at least 130 deg wherever it
     reaches unity; at 120 ohm at ss_cold, and at 400 ohm and above at some corners, the
     sweep's top did not fall, which the margin routine refuses.
+
+## One replica and the refresh
+
+The replica that once served the power-up alone now sets vg in every mode. It is thirty
+times the old 1:33 replica (M1I 180/0.15, M2I 270/0.15, nine of the cell's Rs segments in
+parallel), fed at 36 iref by MPI from its own diode MPI0 on MNI, with its own cascode bias
+vcasr from half a vcas stack (MPIC, MDI1, MDI2). It runs whenever the reference runs: PD
+low, init high or a refresh window (rw high). The 1:33 replica, the weak vg switch
+(XMTN, XMTP) and the hold bias with its beta multiplier and its 60-unit stack are gone.
+The replica reaches vg through XMTI (lvt pfet 480/0.35), which closes while init is high,
+while rs is high in a window, and in operation once wk has risen after PD falls. PD rising
+opens it at once and only then lets the clamp XMVC pull vgi low. wk is a 20 x 20 um MIM
+charged by a 0.42/10 pfet, and it rises 0.46 us (ff_hot) to 0.95 us (ss_cold) after PD
+falls, when vgi is within 0.05 to 0.36 % of its level and still settling with the
+reference (a scratch copy of the bias deck with vgi and wk saved, tt, ss_cold and ff_hot).
+Until then VGT holds its charge.
+
+The replica carries 3.4 mA at tt in operation, which raises the amplifier's power from
+28.2 to 34.7 mW at tt (power at tt on 5530fa5). Its gm of about 26 mS is what lets it
+settle the 20 nF of VGT and Cac_in within a window and within the init window: the
+power-up from the 1 us ramp at ss_cold reads 0.09 % (it read 0.73 % with two replicas), as
+the same replica keeps settling VGT after init falls.
+
+The refresh is timed by an oscillator in bias_mirror and counted by wake_seq. bias_osc is a
+relaxation oscillator on one node. A current of about 2 nA from a self-biased weak-inversion
+reference (four 0.55/20 pfets in self-cascode against a 1:4 pair) charges the node ramp
+until an lvt nfet trips at 0.3 to 0.5 V, a pfet pair regenerates ramp to the rail, and a
+reset node empties it. The reference runs whenever the supply is up, since at these
+currents its nodes take tens of us to settle, and en (PD high and init low) gates only the
+trip. The output is a low pulse of 1.6 to 3.3 ns on each trip, buffered by two inverters
+onto the wire to the sequencer. wake_seq counts osc cycles while PD is high (cleared while PD
+is low, rst_n is low or init is high, with a two-stage synchroniser on the release) and in
+every period of P = 11264 cycles raises rw for the last W = 6 cycles and rs from A = 1
+cycle after rw rises until C = 1 cycle before rw falls. rw and rs are gated with PD, so a
+PD fall ends a window at once.
+
+The oscillator alone (`make osc`, benches/osc.sp on a configuration of its own in
+build/osc, commit 5530fa5, its load 23 fF):
+
+| corner | period (us) | current (nA) | en low (nA) | first edge (us) | period within 2 % (us) | shortest low pulse (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.465 | 91.9 | 14.6 | 0.003 | 6.88 | 2.57 |
+| ss_cold | 1.539 | 74.6 | 12.8 | 0.004 | 5.87 | 3.11 |
+| ss_hot | 2.069 | 66.9 | 11.3 | 0.004 | 11.71 | 3.27 |
+| ff_cold | 1.288 | 108.0 | 17.4 | 0.002 | 5.98 | 1.63 |
+| ff_hot | 1.361 | 167.6 | 112.5 | 0.002 | 7.75 | 2.20 |
+| ss, 1.71 V, -40 C, res and cap low | 1.526 | 74.6 | 12.8 | 0.004 | 5.78 | 3.24 |
+| ff, 1.71 V, 85 C | 1.232 | 160.1 | 82.4 | 0.003 | 5.74 | 2.62 |
+| tt, res high, cap low | 1.456 | 95.3 | 14.5 | 0.003 | 6.80 | 2.47 |
+| tt, res low, cap high | 1.475 | 93.1 | 14.6 | 0.003 | 6.96 | 2.51 |
+
+The deck's period is taken over cycles 7 to 11 after en rises. The period keeps creeping
+for tens of us as the reference recovers from the switching: the refresh bench reads 1.62
+to 2.40 us a cycle in the cycles before its window, and stab 1.52 us at tt after 20 us.
+The count's figures use those later periods.
+
+P, W, A and C follow from three bounds. The droop between windows must stay within 0.3 %
+of vg where the decaps' insulation is least (1 Gohm at 85 C on 20 nF), so the period is at
+most 30 ms at ss_hot, where the oscillator is slowest. The windows' charge averaged over a
+period must leave the PD current under 5 uA at ff_hot with the idle current and the
+sequencer. And the strong path's B = W - A - C cycles must bring VGT from 2 % off to under
+0.3 %: VGT and Cac_in settle together with 1.9 to 2.6 us (ff_cold to ss_cold), longer than
+the 0.7 to 1.3 us of VGT alone, since Cac_in charges through the termination and the
+source. A = 1 cycle covers the reference's start-up and vgi's settling (1.1 us at ss_cold
+after a PD fall), and C = 1 cycle opens XMTI before the replica stops.
+
+The PD current at ff_hot (pdown, commit a6ef0b9):
+
+| part | uA |
+|---|---|
+| idle between windows, transistors (bias blocks, oscillator, cells' leakage) | 0.571 |
+| one window's charge, 47.4 nC, over a period of 18.3 ms | 2.591 |
+| the sequencer's leakage from Liberty (151 cells) | 0.978 |
+| pd_current | 4.140 |
+
+The sequencer's switching at the osc rate is not in that figure, since its cells are not
+simulated. From the Liberty switching energy of its 18 flops clocked by osc, about 1 pJ a
+cycle, it adds about 0.4 uA at ff_hot, which would bring the PD current to about 4.5 uA.
+
+The refresh bench starts from the operating point with PD high, which stands for a late
+point of a long power-down (CH's sample leaked, vcas at 0), with VGT held 2 % under the
+part's own vg by a bench switch that opens at 1 ns. An on-state copy of the bias blocks on
+a supply of its own gives that vg in the same transient, since the sequencer's
+co-simulation runs in one analysis only. The deck compiles the sequencer with a period of
+W + 4 and an init window of two clocks, and stops where the next window opens. It reads
+VGT at the window's end, vcas and the cells' current through the window, the window's
+charge above the idle current, the oscillator's period and the droop over a period from the
+leakage out of VGT and the gate line (the decaps' insulation and the macro's vgt and rfin
+pins). pdown runs the same window with VGT at vg for the PD current, at ff_hot alone. The
+decaps' insulation is a resistor across each capacitor with tce = -1/(60 log10 1.01) about
+a tnom of 25 C: 9.26 Gohm at 27 C, 121 Gohm at -40 C and 1.00 Gohm at 85 C (refresh bench).
+
+The refresh figures at the corners (refresh on a6ef0b9) and at the four crossings
+(`signoff sim` on a copy of signoff/listral.toml whose corners are the crossings, commit
+a6ef0b9):
+
+| corner | VGT against vg at the window's end | droop a period | period (ms) | window charge (nC) | idle (uA) |
+|---|---|---|---|---|---|
+| tt | 0.084 % | 0.020 % | 19.2 | 40.2 | 0.085 |
+| ss_cold | 0.154 % | 0.001 % | 18.8 | 30.4 | 0.071 |
+| ss_hot | 0.040 % | 0.254 % | 27.0 | 54.2 | 0.074 |
+| ff_cold | 0.095 % | 0.001 % | 16.3 | 34.0 | 0.098 |
+| ff_hot | 0.068 % | 0.052 % | 18.3 | 47.3 | 0.571 |
+| ss, 1.71 V, -40 C, res and cap low | 0.095 % | 0.001 % | 18.7 | | 0.070 |
+| ff, 1.71 V, 85 C | 0.094 % | 0.061 % | 16.6 | 40.6 | 0.459 |
+| tt, res high, cap low | 0.107 % | 0.020 % | 19.1 | 34.4 | 0.084 |
+| tt, res low, cap high | 0.062 % | 0.020 % | 19.3 | 48.1 | 0.085 |
+
+vcas stays under 0.11 mV and the cells' current under 0.09 uA through every window. The
+hold that missed 1 % at ss_cold (1.60 %), ff_cold and ff_hot and at the cold crossing
+(1.53 %) is met with margin. Under mismatch (bias_mm, 30 samples at tt) each sample's VGT
+in a window's strong-path phase and in the init window sits within 1e-8 % and 2.4e-4 % of
+its own on-state vg: one replica sets all three.
+
+The mode changes are in the benches that already cover them. The wake bench adds three
+power-downs, each of t_pd_min, whose PD falls 100 ns after rw rises (the reference just
+starting), three cycles into the window with rs high, and 30 ns after rw falls (the
+reference stopping), with rw and rs from bench buffers shaped as the count makes them;
+wake_150ns judges the worst of the four wake-ups. wake_pdstart starts with VGT 0.3 % under
+the on-state copy's vg, where a period's droop at its limit leaves it, and prints the
+tone's largest deviation from the on state after the wake (row tone_long_pd). powerup_level
+raises PD inside the init window from its operating point and lets init fall with PD high.
+stab takes the replica's loop in a window (PD, rw and rs high) and the oscillator's start-up
+from PD rising.
+
+100. **A counter of transistors in bias_mirror would have cost the budget.** 300 static
+     MOSFETs added to bias_mirror took wake_short at tt from 49.5 to 144.7 CPU-s (a scratch
+     copy of 657bf00, both runs side by side). Fix: the count is logic in wake_seq, on the
+     oscillator's clock, and bias_mirror holds the oscillator alone (28 MOSFETs).
+101. **The trip pulse fell short on the wire.** With the oscillator's single output
+     inverter (nfet 0.42/0.5) on bias_mirror's 12.8 fF wire and the 10 fF pin, the low
+     pulses reached only 0.47 to 0.83 V and cycles were lost (stab at tt on 371a013).
+     Fix: a buffer of two inverters.
+102. **A divide-by-two on the pulse toggled twice.** A pair of latches clocked by the 2 ns
+     pulse and its complement let the toggle run through both latches while the clocks
+     overlapped, and osc came out as a 3 ns pulse every 0.3 us (`make osc` at tt on a scratch
+     edit). Fix: dropped; the buffered pulse is the clock.
+103. **The trapezoidal rule lost oscillator cycles.** With it and steps of 5 to 20 ns the
+     ramp rang at each trip, the periods scattered by 10 % (stab) and the pdown deck reached
+     no window by 60 us (pdown at tt on 388b10f). Fix: Gear and steps of at most 5 ns in the
+     refresh and pdown decks and in stab's oscillator deck (1 ns there).
+104. **The oscillator's current and period creep after PD rises.** Its current rose 17 %
+     between the first and the last idle cycle before a window (refresh at tt), and at
+     ss_cold the bias bench's copy in power-down fell from 121 to 38 nA within 8 us. The
+     cause is the nA reference recovering from the switching; the decaps on pg and nb
+     shortened it from about 19 to 10 % in the first cycle. Fix: the refresh bench accepts
+     idle cycles within 25 %, bias_pd_current is read from the refresh bench's idle current
+     over whole cycles, and the bias bench loses its power-down copy.
+105. **A period of 16384 cycles was too long at ss_hot.** The oscillator's 2.4 us there
+     gave 39 ms, over the droop's 30 ms, while the window of W = 8 cycles already took 2.4 uA
+     at ff_hot. Fix: W = 6 (A = 1, C = 1) and P = 11264: 27.0 ms at ss_hot, pd_current
+     4.14 uA at ff_hot (refresh and pdown on a6ef0b9).
+106. **Weak-inversion ratios did not hold with wide devices.** A 4x wide 0.42 um pfet
+     carried about a third of its share, and the reference's loop gain was 0.74 in place of
+     2.7 (a DC sweep with the loop broken); a pfet with nf above 1 at L = 2 um stopped the
+     BSIM model. Fix: unit devices with m. (m copies share one mismatch draw, so the
+     reference's mismatch is understated.)
+107. **The oscillator's first start-up latched.** Pulling pg low latched 3.9 uA with the
+     self-cascode dead (tt transient). Fix: a pfet into nb, released once pg falls.
+108. **A pfet of 0.42/20 fails the ss model check**, and the first nine-corner run lost
+     both ss corners. Fix: W = 0.55 um.
+109. **The oscillator stalled at tt.** The reset pull-up at L = 0.5 um leaked more than its
+     starved sink; mirrors at an L other than their diode's did not copy in weak inversion;
+     the lvt trip nfet at L = 0.15 um leaked at ramp = 0. Fix: the pull-up at L = 4 um, the
+     mirrors at their diode's L with m, the trip nfet at L = 0.5 um. At L = 2 um one pulse
+     at ff_cold stopped short of the output's threshold (one period of 2.70 us).
+110. **The oscillator draws more than a few tens of nA**: 67 to 168 nA over the corners
+     with its buffer, 112 nA of it at ff_hot with en low, most of it leakage of the
+     always-on reference and the buffer, and the pulse's charge on 23 fF. It is counted in
+     the idle current (0.571 uA at ff_hot) and left as it is.
+111. **The sequencer's leakage doubled** with the count (0.43 to 0.98 uA at ff_hot, 61 to
+     151 cells, pdown's post step). It stays in the budget above.
+112. **wake_pdstart read no settled tone** once the hold bias was gone (tt, "-24.95 %"):
+     the operating point with PD high leaves VGT where leakage balances, far below vg. Fix:
+     VGT starts 0.3 % under the on-state copy's vg, set at the operating point by a bench
+     switch that opens at 1 ns.
+113. **The strong path closes after the wake cases' records end** (0.68 us after PD falls
+     at tt; the records end at 0.6 us). wake_pdstart, whose run goes on to 1 us, sees it:
+     the tone's deviation peaks at 0.61 % at 663 ns against 0.45 % before. It is within the
+     2 % of tone_long_pd and left as it is.
+114. **The refresh bench needed a cheap window.** The count is held clear while init is high,
+     so a window within microseconds needs a short init too: the first run with the 1024
+     clocks took 266 CPU-s, 93 % of it in the clock's points. Fix: the deck compiles the
+     same RTL with P = W + 4 and M = 2. An operating point before the transient left the
+     sequencer dead ("VVP simulation has already run"), hence the on-state copy; KLU took the
+     run from 27 to 277 CPU-s.
+115. **The insulation moved sparam's fourth digit** (s11_max -24.151 to -24.154 dB, mu_min
+     1.5617 to 1.5585 at tt), since the decaps' 0.09 nA through XMTI flips the sign of its
+     nanovolt Vds and with it its small-signal model. It is left as it is.
+116. **bias_rsr_length moved to the replica's RSI catches by 0.09 mA.** The same slip, the
+     kit's default length, now gives 18.087 mA against the 18 mA of cells_current_mm
+     (16.57 mA unpatched), since the larger replica lowered the cells' spread.
+
+Run time of the refresh work, CPU time of one run at tt from `/usr/bin/time -f "%U %S"
+signoff sim signoff/listral.toml BENCH --corner tt --samples 0` unless stated: refresh 41 s
+(52 to 63 s at ss_cold, ff_cold and ff_hot), pdown 45 s at ff_hot, its only corner,
+pd_entry 8 s, bias 18 s (25 s with its power-down copy), wake 217 s (99 s before its three
+window cases), wake_pdstart 121 s (83 s), powerup_level 9 s (2 s), stab 52 s (35 s),
+bias_mm 120 s for its 30 samples with `-j 2` (116 s before its two operating points a
+sample).
+
+Wall time of each bench at each corner in the CI run of commit 86ce09a (`.ci/run` on a
+clean clone, empty HOME, CI=true, 8 cores, benches side by side, read from the run
+folders' file times). The whole run took 17 min 15 s and 97.0 CPU-minutes (user 94 min
+36 s, sys 2 min 25 s): listral's rows 742 s and its faults 224 s (11 of 11 caught).
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| powerup, 10 us ramp | 94 s | 94 s | 102 s | 101 s | 98 s | 489 s |
+| powerup, 1 us ramp | 105 s | 115 s | 118 s | 126 s | 120 s | 584 s |
+| powerup_pdhigh | 159 s | 157 s | 160 s | 168 s | 156 s | 801 s |
+| wake | 172 s | 196 s | 180 s | 186 s | 204 s | 938 s |
+| wake_pdstart | 117 s | 103 s | 102 s | 112 s | 117 s | 551 s |
+| stab | 54 s | 56 s | 58 s | 71 s | 58 s | 298 s |
+| refresh | 51 s | 44 s | 51 s | 59 s | 45 s | 250 s |
+| compress | 46 s | 49 s | 47 s | 48 s | 49 s | 240 s |
+| prbs | 43 s | 47 s | 47 s | 45 s | 49 s | 231 s |
+| wake_short | 34 s | 38 s | 35 s | 32 s | 36 s | 175 s |
+| ringdown | 28 s | 30 s | 31 s | 34 s | 28 s | 151 s |
+| pdown | | | | | 45 s | 45 s |
+| bias | 8 s | 8 s | 7 s | 10 s | 6 s | 39 s |
+| pd_entry | 6 s | 14 s | 5 s | 8 s | 6 s | 39 s |
+| powerup_level | 7 s | 6 s | 7 s | 8 s | 6 s | 34 s |
+| model | 4 s | 4 s | 5 s | 7 s | 5 s | 24 s |
+| noise, linecap, sparam, power | 1 to 7 s | | | | | |
+| sparam and power, 30 samples at tt each | | | | | | 90 s |
+| bias_mm, 30 samples at tt | | | | | | 114 s |
+| flow (once) | 101 s | | | | | 101 s |
+
+The faults took 224 s side by side, the longest refresh_strong_path, whose row reruns the
+refresh bench at the five corners one after another. The run of 9bec5b2, before this work,
+took 13 min 22 s and 79.0 CPU-minutes.
