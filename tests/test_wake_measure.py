@@ -132,8 +132,6 @@ def test_short_pulse_missing_waveform_is_an_error(tmp_path):
     assert "no waveform file" in out.stderr
 
 
-
-
 def test_power_up_reference_is_not_taken_before_pd_rises(tmp_path):
     out = run(tmp_path, cases.powerup_pd_high, "--mode", "gap")
     assert out.returncode != 0
@@ -181,7 +179,6 @@ def test_reference_file_needs_pdstart(tmp_path):
     out = run(tmp_path, cases.nominal, "--ref", str(tmp_path / "wake_on.dat"))
     assert out.returncode != 0
     assert "--ref needs --mode pdstart" in out.stderr
-
 
 
 # the wake bench with its window cases
