@@ -1116,7 +1116,11 @@ a6ef0b9):
 | tt, res high, cap low | 0.107 % | 0.020 % | 19.1 | 34.4 | 0.084 |
 | tt, res low, cap high | 0.062 % | 0.020 % | 19.3 | 48.1 | 0.085 |
 
-vcas stays under 0.11 mV and the cells' current under 0.09 uA through every window. The
+vcas stays under 0.11 mV and the cells' current under 0.09 uA through every window. At
+the same four crossings (commit 6d37900) the bias bench, powerup_level and wake_pdstart
+meet every row: the wake from a long PD takes 42 to 54 ns with the tone 0.36 to 0.67 %
+from the on state, PD rising inside the init window leaves VGT within 0.005 % of vg, and
+the cells' current falls at most 18.5 mA/us. The
 hold that missed 1 % at ss_cold (1.60 %), ff_cold and ff_hot and at the cold crossing
 (1.53 %) is met with margin. Under mismatch (bias_mm, 30 samples at tt) each sample's VGT
 in a window's strong-path phase and in the init window sits within 1e-8 % and 2.4e-4 % of
