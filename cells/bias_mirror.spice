@@ -331,10 +331,25 @@ XMR7 scm nb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 
 * decoupling, so that the switching mirrors' drains do not kick the reference
 XCP pg vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCN nb vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* start-up: XMS1 feeds nb until the reference pulls pg down
+* start-up
+* A comparator on the reference's own current. XMS2, twenty copies of XMR3 at half its length,
+* can carry 37 to 120 nA with the reference running, against the 4.5 to 44 nA of the sink XMSK.
+* start falls whenever the reference is dead, after any supply ramp or at any later time, and
+* XMS1 then feeds nb. With the reference running start sits within 14 mV of vdd and XMS1 is off.
 XMS1 nb start vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 start pg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCS start vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XMS2 start pg vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20
+XMSK1 start sg sk1 vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSK2 sk1 sg sk2 vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSK3 sk2 sg vss vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* sink bias, a pfet and an lvt nfet diode in series across the supply: it has no zero-current
+* state, so it needs no start-up of its own. W = 0.55 um, since 0.42/20 devices give nan at ss.
+XMSP1 sp1 sg vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSP2 sp2 sg sp1 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSP3 sp3 sg sp2 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSP4 sg sg sp3 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSN1 sg sg sn1 vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSN2 sn1 sg sn2 vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMSN3 sn2 sg vss vss sky130_fd_pr__nfet_01v8_lvt L=20 W=0.55 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * ramp and trip
 * ramp charges from 0 until the lvt nfet XMT outpulls XMX, about 0.3 to 0.5 V. That is under
@@ -372,4 +387,5 @@ XIN3 osc pp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.24
 Cw_ramp ramp vss 1.7f
 Cw_trip trip vss 1.7f
 Cw_reset reset vss 1.7f
+Cw_start start vss 1.7f
 .ends bias_osc
