@@ -65,6 +65,8 @@ CHARACTERISTICS = [
     ("cells_current_mm", "Cells' current under mismatch", "", "at most 18 mA", "extracted", 1),
     ("bias_loop_stability", "Least phase margin of the bias loops", "double injection", "at least 45 deg", "extracted", 1),
     ("osc_startup", "Refresh oscillator start-up", "PD rising to its first full-swing edge", "at most 5 us", "extracted", 3),
+    ("osc_supply_start", "Refresh oscillator start-up after a supply ramp", "PD rising 50 us after a 1 us, 10 us or 1 ms ramp from 0 V, to the first low pulse", "at most 5 us", "schematic", 2),
+    ("osc_dead_start", "Refresh oscillator start-up from a dead reference", "PD high, the reference in its zero-current state, to the first low pulse", "at most 5 us", "schematic", 2),
     ("seq_release", "Sequencer release-count failures", "RTL, self-checking testbench", "0", "RTL", 0),
     ("area_cell", "Area of one gain cell", "bounding box", "reported", "layout", 0),
     ("area_term", "Area of one termination", "bounding box", "reported", "layout", 0),
