@@ -361,3 +361,9 @@ are in signoff/listral.toml or the locked limits and run at every corner unless 
      - One replica defines vg in every mode; any other path only adds slew current.
      - rows powerup_slew_off (the slew path carries nothing at the replica's level),
        powerup_vgt_mm and vgt_hold_mm
+   * - R42
+     - After a slow supply ramp the oscillator's reference stayed dead, so no refresh
+       window opened.
+     - high
+     - The start-up compares the reference's current with a supply-biased sink.
+     - rows osc_supply_start, osc_dead_start; fault osc_startup_sink

@@ -19,10 +19,11 @@ in operation, through the power-up and in power-down, and reaches VGT through a 
 switch. vcas reaches the cells through a 20 kohm filter against the reference's noise,
 bypassed during the fast charge. With PD high, vcas is pulled down by a sink whose current
 is set by a poly resistor, so that the cells' current falls with a bounded slope at every
-corner, and VGT keeps vg on its decap. An oscillator of about 100 nA in bias_mirror clocks
-a count in the sequencer wake_seq, which every 11264 cycles (about 19 ms) opens a refresh
-window of six cycles: the reference and the replica run, and the strong switch closes for
-four cycles, so that VGT returns to the part's own vg whatever the decaps leaked. When PD
+corner, and VGT keeps vg on its decap. An oscillator of about 130 nA in bias_mirror, whose
+reference runs whenever the supply is up and starts from any state, clocks a count in the
+sequencer wake_seq, which every 11264 cycles (about 19 ms) opens a refresh window of six
+cycles: the reference and the replica run, and the strong switch closes for four cycles,
+so that VGT returns to the part's own vg whatever the decaps leaked. When PD
 falls, wake_seq opens an 80 to 90 ns fast-charge window on vcas. After reset it also holds
 an init window of 10 us in which the bias runs whatever PD says and a slew path adds up to
 3.6 mA at ss_cold while VGT is more than about 2 % under the replica's level.
@@ -52,7 +53,7 @@ notes.
 | `da_cell` | cells/da_cell.spice, layout/da_cell.tcl | M1 198/0.15 um (nf 66), Rs 10.16 ohm of ten res_high_po segments, Cs 83 fF MIM (6.3 x 6.3 um), M2 300/0.15 um (nf 100), 2.5 pF vcas decap, line pads (4.3 um MIM on g, 30/0.5 pfet in accumulation on d, referred to vcas) |
 | `da_term` | cells/da_term.spice, layout/da_term.tcl | 50 ohm of 13 res_high_po segments, sized for 36 mA |
 | `bias_ref` | cells/bias_ref.spice | beta-multiplier reference with start-up, Rb of n+ diffusion and poly, 96 uA out at tt; init and a refresh window (rw) override PD |
-| `bias_mirror` | cells/bias_mirror.spice | cell replica (30/33 of a cell) with its own feed and cascode bias, on whenever the reference runs, and its strong path XMTI to vg; lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, slew path for the init window; refresh oscillator bias_osc (about 1.5 us a cycle, 67 to 168 nA) |
+| `bias_mirror` | cells/bias_mirror.spice | cell replica (30/33 of a cell) with its own feed and cascode bias, on whenever the reference runs, and its strong path XMTI to vg; lvt diode stack for vcas behind a bypassed 20 kohm filter, PD switches, slope-limited vcas sink, fast charge, slew path for the init window; refresh oscillator bias_osc (about 1.5 us a cycle, 80 to 254 nA), whose reference's start-up compares its current with a sink biased from the supply |
 | `listral` | cells/listral.spice | top: `da_core` (lines, cells, terminations) and the bias |
 | `wake_seq` | rtl/wake_seq.sv | fc rises when PD falls and falls on the ninth clock edge; init is high for 1024 clock edges after reset; with PD high, a count of osc cycles raises rw for 6 cycles in every 11264 and rs inside it |
 | bench parts | benches/lib/passives.spice | line coils (Q = 10 at 2 GHz), choke 1.5 uH, 10 nF coupling and decaps with an insulation resistance of 10 Gohm at 25 C and 1 Gohm at 85 C |
@@ -83,16 +84,17 @@ notes.
 | t_startup, supply at 1.71 V until PD may fall | 15 us | locked row startup (iref, vcas and VGT within 2 % of their final values, at most 200 us); rows powerup_vgt and powerup_rfin (VGT and rfin within 1 % of the part's own vg 2 us after init falls, 10 us and 1 us supply ramps); powerup_pdhigh releases PD at 15 us |
 | fast-charge window | 9 clock edges, 80 to 90 ns at 100 MHz with PD asynchronous to the clock | row vcas_settle (the shortest window) |
 | init window | 1024 clocks after reset (10.24 us at 100 MHz) | benches powerup and powerup_pdhigh |
+| refresh oscillator start-up | within 2 us of PD rising after a supply ramp of 1 us, 10 us or 1 ms, and within 2.7 us from a dead reference | rows osc_supply_start and osc_dead_start (at most 5 us) |
 | refresh period with PD high | 11264 oscillator cycles, 16 to 27 ms over the corners | row refresh_period (12 to 30 ms) |
 | refresh window | 6 cycles (8 to 15 us): the reference and the replica start, the strong path closes after 1 cycle and opens 1 cycle before the window ends | rows vgt_hold (VGT within 0.3 % of the part's own vg at the window's end), refresh_vcas, refresh_cells |
-| PD current with the refresh | idle current plus one window's charge over a period, 4.1 uA at ff_hot | locked row pd_current (at most 5 uA) |
+| PD current with the refresh | idle current plus one window's charge over a period, 4.2 uA at ff_hot | locked row pd_current (at most 5 uA) |
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of commit 86ce09a,
-2026-12-21, with an empty HOME and CI=true on 8 cores. It took 17 min 15 s of wall time and
-97.0 CPU-minutes (user 94 min 36 s, sys 2 min 25 s), of which listral's rows took 742 s and
-its faults 224 s. pytest passed 133 tests, and da_cell, da_term and listral ended SIGNOFF
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 9a5e238,
+2026-12-22, with an empty HOME and CI=true on 8 cores. It took 14 min 26 s of wall time and
+81.9 CPU-minutes (user 79 min 50 s, sys 2 min 7 s), of which listral's rows took 602 s and
+its faults 180 s. pytest passed 133 tests, and da_cell, da_term and listral ended SIGNOFF
 PASS, with the stretch row flat_4g listed in signoff/pending. The core is simulated
 from its extraction: da_cell and da_term are drawn (layout/), and listral.toml gives their
 layouts, so every bench runs on Magic's extraction of them, da_cell's with its fingers
@@ -100,22 +102,22 @@ merged (layout/merge_fingers.py). The bias blocks are not drawn and stay schemat
 wire-load estimates, which is why signoff's own tables say "on the schematic". "model"
 marks a figure of the scikit-rf model, and "RTL" one of the sequencer's testbench. "Worst"
 is the worst of the five corners. Each bench's time at each corner in that run is in the
-design notes (section One replica and the refresh).
+design notes (section The oscillator's start-up).
 
 | row | limit | source | tt | worst (corner) | status |
 |---|---|---|---|---|---|
 | s21_100m: S21 at 100 MHz | 5 to 11 dB | extracted | 7.97 dB | 7.62 dB (ff_hot); 8.12 dB (ss_cold) | met |
 | function_tt: S21 at 100 MHz at tt | 5 to 11 dB | extracted | 7.97 dB | | met |
 | s21_100m_mismatch: 30 samples at tt | 5 to 11 dB | extracted | | 7.79 to 8.22 dB | met |
-| flat_3g: largest S21 change, 10 MHz to 3 GHz | at most 1.5 dB | extracted | 0.26 dB | 1.21 dB (ff_cold) | met |
+| flat_3g: largest S21 change, 10 MHz to 3 GHz | at most 1.5 dB | extracted | 0.26 dB | 1.20 dB (ff_cold) | met |
 | s11_3g: largest S11 to 3 GHz | at most -8 dB | extracted | -24.2 dB | -17.4 dB (ff_cold) | met |
 | s22_3g: largest S22 to 3 GHz | at most -8 dB | extracted | -12.7 dB | -11.6 dB (ss_hot) | met |
 | stability: least mu, 10 MHz to 20 GHz | at least 1 | extracted | 1.56 | 1.54 (ss_cold) | met |
 | wake_150ns: PD fall to the tone within 5 %, also from three points of a refresh window | at most 150 ns | extracted | 46 ns | 64 ns (ss_cold); 62 ns (ss_hot) | met |
-| pd_current: PD high, averaged over a refresh period with its window, sequencer leakage included | at most 5 uA | extracted | | 4.14 uA (ff_hot) | met |
+| pd_current: PD high, averaged over a refresh period with its window, sequencer leakage included | at most 5 uA | extracted | | 4.23 uA (ff_hot) | met |
 | power | at most 80 mW | extracted | 34.7 mW | | met |
 | power_mismatch: 30 samples at tt | at most 80 mW | extracted | | 32.9 to 37.3 mW | met |
-| nf_1g: NF at 1 GHz, source at 290 K | at most 9 dB | extracted | 5.43 dB | 6.15 dB (ff_hot) | met |
+| nf_1g: NF at 1 GHz, source at 290 K | at most 9 dB | extracted | 5.43 dB | 6.14 dB (ff_hot) | met |
 | prbs_2g5: bit errors of 2.5 Gb/s PRBS7 | 0 | extracted | 0 | 0 at every corner | met |
 | startup: supply at 1.71 V to the bias within 2 % | at most 200 us | extracted | 3.3 us | 4.2 us (ss_cold) | met |
 | bias_loop_stability: least phase margin of the bias loops | at least 45 deg | schematic | 138.1 deg | 135.6 deg (ss_cold, ff_hot) | met |
@@ -131,10 +133,10 @@ The project's own rows (signoff/listral.toml), from the same run:
 |---|---|---|---|---|
 | power_budget | R19 | at most 40 mW at tt | 34.7 mW | |
 | power_corners | R19 | at most 60 mW | 34.7 mW | 45.0 mW (ff_hot); 25.2 mW (ss_cold) |
-| ringdown_decay | R5 | at least 40 dB | 158 dB | 158 dB (tt, ss_cold) |
+| ringdown_decay | R5 | at least 40 dB | 158 dB | 157 dB (ss_cold) |
 | wake_drain_max (wake.vd_max_v) | R3 | at most 1.95 V | 1.848 V | 1.939 V (ff_cold) |
 | pd_entry_kick (pd_entry.vd_max_v) | R3, S3 | at most 1.95 V | 1.810 V | 1.910 V (ff_cold) |
-| pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 17.0 mA/us (ff_cold) |
+| pd_entry_slope (steepest fall of the cells' current) | R3 | at most 32 mA/us | 10.5 mA/us | 16.9 mA/us (ff_cold) |
 | wake_short_pulse (300 ns PD pulse) | short pulse | at most 150 ns | 32 ns | 40 ns (ss_cold, ss_hot) |
 | wake_from_pd_start (after a long PD, VGT 0.3 % low, against an on-state copy) | S1, R25 | at most 150 ns | 46 ns | 66 ns (ss_cold) |
 | tone_long_pd (the tone after that wake against the on state) | R29 | at most 2 % | 0.61 % | 1.11 % (ss_cold) |
@@ -143,12 +145,12 @@ The project's own rows (signoff/listral.toml), from the same run:
 | powerup_fast_vgt, powerup_fast_rfin (the same from a 1 us ramp) | R38 | at most 1 % | 0.025 %, 0.054 % | 0.090 %, 0.158 % (ss_cold) |
 | powerup_slew_off (slew path's current at the replica's level) | R41 | at most 1 uA | 0.008 uA | 0.19 uA (ff_hot) |
 | powerup_pd_vgt, powerup_pd_slope (PD rising inside the init window) | R37 | at most 1 %, 32 mA/us | 0.002 %, 10.5 mA/us | 0.005 % (ff_hot), 16.9 mA/us (ff_cold) |
-| bias_pd_current (idle current between refresh windows) | R10 | at most 1.5 uA | 0.085 uA | 0.571 uA (ff_hot) |
+| bias_pd_current (idle current between refresh windows) | R10 | at most 1.5 uA | 0.127 uA | 0.657 uA (ff_hot) |
 | vcas_settle | fast charge, R20 | at most 30 ns | 0 ns | 0 ns at every corner |
-| vgt_hold (VGT at a refresh window's end from 2 % off, against the part's own vg) | R29, R36 | at most 0.3 % | 0.084 % | 0.154 % (ss_cold) |
+| vgt_hold (VGT at a refresh window's end from 2 % off, against the part's own vg) | R29, R36 | at most 0.3 % | 0.086 % | 0.154 % (ss_cold) |
 | refresh_droop (VGT's drift over a refresh period) | R33 | at most 0.3 % at ff_hot | | 0.052 % (ff_hot) |
-| refresh_period | R33, R40 | 12 to 30 ms | 19.2 ms | 16.3 ms (ff_cold); 27.0 ms (ss_hot) |
-| refresh_vcas, refresh_cells (in a window late in a long PD) | R37 | at most 0.1 V, 29 uA | 0.07 mV, 0.008 uA | 0.09 mV, 0.084 uA (ff_hot) |
+| refresh_period | R33, R40 | 12 to 30 ms | 19.0 ms | 16.1 ms (ff_cold); 26.8 ms (ss_hot) |
+| refresh_vcas, refresh_cells (in a window late in a long PD) | R37 | at most 0.1 V, 29 uA | 0.07 mV, 0.009 uA | 0.09 mV, 0.084 uA (ff_hot) |
 | line_match | R9, R12 | at most 5 % | 0.21 % | 2.92 % (ff_hot) |
 | nf_band: largest NF, 30 MHz to 3 GHz | R18 | at most 9 dB | 8.03 dB | 8.57 dB (ff_hot) |
 | compress_margin: output 1-dB compression at 1 GHz | linearity | at least -2 dBm | 3.14 dBm | 1.89 dBm (ss_hot) |
@@ -161,6 +163,8 @@ The project's own rows (signoff/listral.toml), from the same run:
 | mirror_ready_ringing, mirror_ready_overshoot | R17 | 0 crossings, at most 10 % | 0, 1.33 % | 0, 2.46 % (ff_cold) |
 | ref_startup_fast, ref_startup_slow (1 us and 1 ms ramps) | R17 | at most 10 us | 0 us, 0 us | 0 us at every corner |
 | osc_startup (PD rising to the refresh oscillator's first full-swing edge) | R40 | at most 5 us | 0.004 us | 0.006 us (ss_cold) |
+| osc_supply_start (PD rising 50 us after a 1 us, 10 us or 1 ms supply ramp from 0 V, to the first low pulse; schematic bias alone) | R42 | at most 5 us | 1.34 us | 1.97 us (ss_hot) |
+| osc_dead_start (the oscillator's reference found in its zero-current state with PD high, to the first low pulse; schematic bias alone) | R42 | at most 5 us | 0.57 us | 2.61 us (ss_cold) |
 | model_gain (the model's own S21 at 2 GHz) | R14 | 5 to 11 dB | 8.05 dB | 7.40 dB (ss_hot); 8.61 dB (ff_cold) |
 | flow_route_violations | flow | 0 | 0 | |
 | flow_setup_slow, flow_hold_slow (ss 1.60 V 100 C Liberty) | flow | at least 0 ns | 3.463 ns, 0.684 ns | |
@@ -185,13 +189,14 @@ cell at tt it lowers the cell's own Re(Y11) at 3 GHz from 118 to 108 uS (section
 below), a small share of a section's loss beside the coils'. The effect of Cs up to 20 GHz
 in the model is in doc/plots/cs_effect.png (`make model-plots`).
 
-Faults planted in copies (11 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
+Faults planted in copies (12 in listral, 1 in da_cell): the four of the Y11 measurement (Rs
 and Cs swapped, the Cs term's sign flipped, the netlist missing, and the sign of gmbs in
 the extended formula; pytest of the Y11 code fails), the replica's resistors at the kit's
 default length in bias_mirror (row cells_current_mm fails, 18.08 mA), the vcas filter's
 bypass left open during fc (row vcas_settle fails, 1018 ns), the power-up slew path's feed
 drawn six times too wide (row powerup_slew_off fails, 4.6 to 9.1 mA), rs kept from the
-strong path's control (row vgt_hold fails, 1.99 to 2.00 %), M1 drawn and netlisted with 10
+strong path's control (row vgt_hold fails, 1.99 to 2.00 %), the gate of the oscillator
+start-up's sink on vss (row osc_dead_start fails, no pulse within 10 us), M1 drawn and netlisted with 10
 fingers instead of 66 in da_cell (row model_gain fails, -3.95 dB, while model_s21_2g still
 passes, as review R14 expects), the fc window one clock too long and the refresh window
 one osc cycle short in wake_seq (row seq_release fails, 1077 and 34), and a missing via to
@@ -284,8 +289,10 @@ The four crossings of the ranges (ss at 1.71 V and -40 C with res and cap low, f
 and 85 C, tt with res high and cap low, and the reverse) were run outside CI: linecap and
 sparam at the first and wake at the second on the re-centred design (commit 87c882e), the
 bias bench, powerup at both ramps and powerup_level at all four on commit d6c546b, and the
-refresh bench and the oscillator alone at all four on commits a6ef0b9 and 5530fa5. Every
-locked row held. The line sections match within 3.55 % at the first, VGT is within 0.47 %
+refresh bench and the oscillator alone at all four on commits a6ef0b9 and 5530fa5, and
+osc_start, osc_dead and the oscillator alone again at all four on commit 3d63bcb. Every
+locked row held, and the oscillator started within 1.44 us of PD rising after every ramp
+and within 2.59 us from a dead reference. The line sections match within 3.55 % at the first, VGT is within 0.47 %
 of vg after every power-up, and within 0.107 % of vg at the end of a refresh window (the
 hold bias that this replaced was 1.53 % off at the first). The runs are in the design
 notes.

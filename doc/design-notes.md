@@ -1244,3 +1244,133 @@ folders' file times). The whole run took 17 min 15 s and 97.0 CPU-minutes (user 
 The faults took 224 s side by side, the longest refresh_strong_path, whose row reruns the
 refresh bench at the five corners one after another. The run of 9bec5b2, before this work,
 took 13 min 22 s and 79.0 CPU-minutes.
+
+## The oscillator's start-up
+
+bias_osc's reference has a zero-current state as well as its operating point. Its
+start-up compares the reference's own current with a small current that needs no
+start-up. XMS2, twenty copies of the pg mirror at L = 1 um, pulls start up once the
+reference runs; the sink XMSK, three lvt nfets of 0.55/20 in series, pulls it down with a
+copy of the current of a diode chain across the supply (four pfets of 0.55/20 and three
+lvt nfets of 0.55/20). The chain has no zero-current state, so the sink conducts as soon as the
+supply passes the chain's two thresholds, and start is low whenever the reference is dead,
+at power-up or at any later time. XMS1 then feeds nb until XMS2 takes start back to the
+rail. With the reference running start sits 2.6 mV (ss_cold) to 14 mV (ff_hot) under vdd,
+so XMS2 is in its linear region and XMS1 is off. From those levels and the subthreshold
+slope, XMS2 could carry 37 nA against the sink's 4.5 nA at ss_cold and 121 nA against
+44 nA at ff_hot (scratch decks of bias_osc alone and of the chain with a probe in its
+sink, on 3d63bcb). XCS, which held start low only on a fast ramp, is gone. The copies of
+XMS2 are made with m and share one mismatch draw, so the comparator's offset under
+mismatch is not simulated.
+
+The chain and the sink cost 40 nA at tt and 86 nA at ff_hot. The oscillator alone draws
+80 to 254 nA (`make osc` on 3d63bcb), and its period moved by less than 3 % at every
+corner and crossing:
+
+| corner | period (us) | current (nA) | en low (nA) | first edge (us) | period within 2 % (us) | shortest low pulse (ns) | after the 1 us ramp (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.437 | 133.1 | 54.6 | 0.003 | 6.87 | 2.50 | 0.99 |
+| ss_cold | 1.528 | 80.4 | 21.6 | 0.004 | 5.91 | 3.47 | 2.59 |
+| ss_hot | 2.027 | 98.0 | 44.2 | 0.004 | 9.55 | 3.42 | 1.38 |
+| ff_cold | 1.253 | 160.6 | 64.2 | 0.002 | 4.74 | 1.63 | 0.71 |
+| ff_hot | 1.366 | 253.8 | 198.6 | 0.002 | 6.57 | 1.88 | 0.56 |
+| ss, 1.71 V, -40 C, res and cap low | 1.515 | 82.8 | 21.6 | 0.004 | 5.83 | 3.37 | 2.58 |
+| ff, 1.71 V, 85 C | 1.243 | 212.9 | 131.2 | 0.003 | 4.57 | 2.44 | 0.78 |
+| tt, res high, cap low | 1.426 | 135.2 | 54.6 | 0.003 | 6.79 | 2.55 | 0.98 |
+| tt, res low, cap high | 1.449 | 136.9 | 54.6 | 0.003 | 5.53 | 2.61 | 0.99 |
+
+Two benches show the start-up, each on the bias blocks alone as listral connects them,
+VGT's decap on vg, the logic pins through kit buffers and osc loaded by a buf_2's input.
+osc_start ramps the supply from 0 V with no initial condition and PD low, raises PD 50 us
+after the ramp ends and reads the time to osc's first low pulse (under 10 % of the supply
+and back over 90 %), from ramps of 1 us, 10 us and 1 ms. osc_dead holds the reference in
+its zero-current state with start at vdd through the operating point, with PD high, and
+reads the time from their release to the first low pulse; it is the case that tells a
+start-up on the reference's level from one on the supply's edge. Each run lasts 10 us past
+PD's rise, with a breakpoint source that keeps the steps under 4 ns there, since steps of
+50 ns lost the trip pulses and steps of 5 ns through a 1 ms ramp cost some 200,000
+points. Their cost at tt: osc_start 38 s, osc_dead 17 s of CPU time.
+
+Both at the corners (signoff sim on 3d63bcb) and at the four crossings (a configuration of
+the two benches with the crossings as corners, on 3d63bcb):
+
+| corner | 1 us ramp (us) | 10 us ramp (us) | 1 ms ramp (us) | dead reference (us) |
+|---|---|---|---|---|
+| tt | 1.32 | 1.32 | 1.34 | 0.57 |
+| ss_cold | 1.45 | 1.46 | 1.46 | 2.61 |
+| ss_hot | 1.77 | 1.78 | 1.97 | 0.69 |
+| ff_cold | 1.15 | 1.15 | 1.16 | 0.48 |
+| ff_hot | 1.28 | 1.28 | 1.32 | 0.29 |
+| ss, 1.71 V, -40 C, res and cap low | 1.43 | 1.43 | 1.44 | 2.59 |
+| ff, 1.71 V, 85 C | 0.98 | 0.99 | 1.04 | 0.46 |
+| tt, res high, cap low | 1.29 | 1.30 | 1.31 | 0.57 |
+| tt, res low, cap high | 1.34 | 1.34 | 1.36 | 0.58 |
+
+With gmin at 1e-15 in place of ngspice's 1e-12 the figures at tt, ss_cold and ff_hot moved
+by less than 0.02 us, so no figure rests on the simulator's own leakage. The refresh at
+the five corners and pdown at ff_hot on the same design hold every row: VGT within 0.041
+to 0.154 % of vg at a window's end, periods of 16.1 to 26.8 ms, the idle current 0.079 to
+0.657 uA and pd_current 4.23 uA at ff_hot (4.14 uA before).
+
+117. **The oscillator's reference stayed dead after a slow supply ramp.** With the supply
+     ramped over 1 ms (10 us at ff_hot) and PD rising 50 us later, osc gave no pulse at tt,
+     ss_hot, ff_cold and ff_hot (osc_start on 4dd54d3), so no refresh window would open
+     and VGT would drift with the decaps' leakage for as long as PD stayed high. XMS1 fed
+     nb only while XCS held start low against the rising supply; on a slow ramp start
+     followed vdd through XMS2's off-leakage, whose gate sits near vdd with the reference
+     dead, and through its capacitance to vdd. Nothing sensed a dead reference later. Every
+     bench that ran the oscillator started from an operating point, and the power-up
+     benches did not look at osc. Fix: the comparator above, with osc_start and osc_dead.
+118. **A leakage sink started the ramps but not a dead reference.** XMS2 at L = 2 um with
+     a sink of eight 0.42/4 nfets, gates on vss, started every ramp at every corner (worst
+     1.96 us at ss_hot), and XMS2 at L = 2 um without the sink did too. From the dead state
+     with start at vdd it restarted only after 0.3 to 1.7 ms (a scratch deck of bias_osc
+     alone), and at the cold corners through leakage that is ngspice's gmin rather than the
+     devices'. Fix: a sink biased by the diode chain, and osc_dead as a row, since the ramps
+     alone cannot tell the two start-ups apart.
+119. **A chain of standard devices left the sink at 2 nA at ss_cold.** Three pfets and
+     three nfets in the chain gave 1.95 to 37 nA, 18 times apart over the corners, and
+     osc_dead took 4.70 us at ss_cold, too close to 5 us. Removing XCS had already halved
+     the restart there (16 to 8 us for bias_osc alone with four and four in the chain).
+     Fix: four pfets and three lvt nfets in the chain and lvt nfets in the sink, 4.5 to
+     44 nA, and XMS2 of twenty copies in place of sixteen.
+120. **An nfet of 0.42/20 gives nan at ss.** The first chain's operating point failed at
+     ss_cold and ss_hot with every node at nan. Fix: W = 0.55 um for every device of the
+     chain and the sink, as for the reference's own 20 um pfets.
+121. **signoff sim reads osc_edge_us as lacking its prefix.** The oscillator's first edge
+     after PD rises, 0.003 to 0.004 us at tt, ff_cold and ff_hot, is a thousandth of the
+     row's 5 us, and the row read "not measured" on the old start-up as well (stab at tt on
+     c5f5248). Fix: stab lists the figure in as_printed.
+
+Wall time of each bench at each corner in the CI run of commit 9a5e238 (`.ci/run` on a
+clean clone, empty HOME, CI=true, 8 cores, benches side by side, read from the run
+folders' file times). The whole run took 14 min 26 s and 81.9 CPU-minutes (user 79 min
+50 s, sys 2 min 7 s): listral's rows 602 s and its faults 180 s (12 of 12 caught, the new
+osc_startup_sink in 28 s). The benches that this work did not touch also ran faster than
+in the run of 86ce09a (wake 755 s against 938 s), so part of the fall from 97.0
+CPU-minutes is the machine's load and not the design; the two new benches add 225 s.
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | sum |
+|---|---|---|---|---|---|---|
+| powerup, 10 us ramp | 84 s | 85 s | 92 s | 95 s | 94 s | 450 s |
+| powerup, 1 us ramp | 81 s | 90 s | 90 s | 89 s | 93 s | 443 s |
+| powerup_pdhigh | 133 s | 126 s | 133 s | 132 s | 122 s | 646 s |
+| wake | 148 s | 153 s | 141 s | 160 s | 152 s | 755 s |
+| wake_pdstart | 64 s | 63 s | 63 s | 69 s | 70 s | 329 s |
+| stab | 55 s | 54 s | 54 s | 61 s | 57 s | 281 s |
+| prbs | 37 s | 39 s | 44 s | 42 s | 37 s | 200 s |
+| refresh | 45 s | 34 s | 35 s | 43 s | 40 s | 197 s |
+| compress | 34 s | 34 s | 34 s | 36 s | 35 s | 172 s |
+| osc_start | 33 s | 30 s | 29 s | 38 s | 33 s | 163 s |
+| wake_short | 27 s | 28 s | 27 s | 26 s | 26 s | 133 s |
+| ringdown | 26 s | 27 s | 25 s | 24 s | 23 s | 124 s |
+| osc_dead | 11 s | 9 s | 11 s | 19 s | 13 s | 62 s |
+| pdown | | | | | 36 s | 36 s |
+| powerup_level | 6 s | 6 s | 7 s | 7 s | 5 s | 30 s |
+| bias | 5 s | 6 s | 5 s | 7 s | 5 s | 29 s |
+| pd_entry | 4 s | 5 s | 4 s | 6 s | 4 s | 24 s |
+| model | 4 s | 3 s | 3 s | 6 s | 3 s | 19 s |
+| noise, linecap, sparam, power | 1 to 5 s | | | | | |
+| sparam and power, 30 samples at tt each | | | | | | 63 s |
+| bias_mm, 30 samples at tt | | | | | | 76 s |
+| flow (once) | 76 s | | | | | 76 s |
